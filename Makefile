@@ -1,0 +1,54 @@
+# Comdaf build and checks
+
+CORNER ?= tt
+CONFIG := signoff/comdaf.toml
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard cells/*.cir)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+PYTHON ?= python3
+
+# map the short corner names onto the locked ones
+ifeq ($(CORNER),ss)
+  CORNERS := ss_hot ss_cold
+else ifeq ($(CORNER),ff)
+  CORNERS := ff_cold
+else
+  CORNERS := $(CORNER)
+endif
+
+.PHONY: all netlist schematics sim corners trim test noise layout extract postsim model datasheet clean
+
+all: netlist
+
+schematics: $(LEAVES:%=cells/%.sch)
+
+cells/%.sch cells/%.sym: cells/%.cir tools/mksch.py
+	$(PYTHON) tools/mksch.py $<
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/netlist $< >build/netlist/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
+
+sim: netlist
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) settle --corner $$corner || exit 1; done
+
+corners: netlist
+	@for bench in settle loop gain noise tgate startup; do \
+	  for corner in tt ss_hot ss_cold ff_cold; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
+	done
+
+trim: netlist
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) trim --corner $$corner || exit 1; done
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+noise layout extract postsim model datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

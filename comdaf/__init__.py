@@ -1,0 +1,1 @@
+"""Comdaf measurement and trim code."""
