@@ -1,0 +1,58 @@
+* Hold-phase sources, loads and DC holders around xdut
+.include $ROOT/spice/trim_codes.spice
+
+* supply and the trim code of this process and supply
+vdd vdd 0 {vdd}
+vt0 trim0 0 {trim_b0}
+vt1 trim1 0 {trim_b1}
+vt2 trim2 0 {trim_b2}
+vt3 trim3 0 {trim_b3}
+vit itest 0 0.6
+
+* phases through 100 Ohm; a deck sets them to their hold levels by alter after its transient
+vph1 ph1s 0 pulse({vdd} 0 47.9n 0.2n 0.2n 51.6n 100n)
+vph1a ph1as 0 pulse({vdd} 0 46.9n 0.2n 0.2n 52.6n 100n)
+vph2 ph2s 0 pulse(0 {vdd} 49.9n 0.2n 0.2n 47.8n 100n)
+rph1 ph1s phi1 100
+rph1a ph1as phi1a 100
+rph2 ph2s phi2 100
+
+* references through 50 Ohm
+vvcm vcms 0 {vcm}
+vvct vcts 0 {vcm_top}
+rvcm vcms vcm 50
+rvct vcts vcm_top 50
+
+* inputs through 50 Ohm, level set by hold_step in the deck (+0.25 V gives +FS)
+vinps vinps 0 pwl(0 {vcm} 560n {vcm} 560.2n {vcm+hold_step})
+vinns vinns 0 pwl(0 {vcm} 560n {vcm} 560.2n {vcm-hold_step})
+rinp vinps vinp 50
+rinn vinns vinn 50
+
+* next-stage loads
+xlp voutp 0 cap_cmim w=25.77u l=25.77u
+xln voutn 0 cap_cmim w=25.77u l=25.77u
+
+* DC holders across each Cs (top minus bottom) and each CMFB sense capacitor (output minus vcmfb).
+* Bench-only: 1e12 H is open in band and noiseless. Each holder is cut off by 1e15 Ohm during the
+* transient, because ngspice stops at the first time step with a holder and a loop-break source
+* on the same node, and the deck closes it (alter rh... = 1m) before its operating point.
+rhcp xdut.topp xhcp 1e15
+lhcp xhcp hcp 1e12
+vhcp hcp xdut.botp {vcm_top-vcm}
+rhcn xdut.topn xhcn 1e15
+lhcn xhcn hcn 1e12
+vhcn hcn xdut.botn {vcm_top-vcm}
+rhfp voutp xhfp 1e15
+lhfp xhfp hfp 1e12
+vhfp hfp xdut.vcmfb 0
+rhfn voutn xhfn 1e15
+lhfn xhfn hfn 1e12
+vhfn hfn xdut.vcmfb 0
+
+* vcmfb is tied only to capacitors until the holders close, so a bench-only switch sets it at
+* t = 0 and opens 1 ns into the transient; the deck keeps it open afterwards
+vfbstart fbstart 0 {hold_vcmfb}
+sfbstart xdut.vcmfb fbstart fbctl 0 sw_start
+vfbctl fbctl 0 pulse(1 0 1n 0.1n 0.1n 1 2)
+.model sw_start sw vt=0.5 ron=100 roff=1e12
