@@ -1,4 +1,8 @@
 * Hold-phase sources, loads and DC holders around xdut
+
+* 1e12 Ohm from every node to ground, a fraction of a pA at these levels: without it the
+* transient stops at its first steps at ss_cold with the holders and loop breaks in place
+.option rshunt=1e12
 .include $ROOT/spice/trim_codes.spice
 
 * supply and the trim code of this process and supply
@@ -34,20 +38,21 @@ xlp voutp 0 cap_cmim w=25.77u l=25.77u
 xln voutn 0 cap_cmim w=25.77u l=25.77u
 
 * DC holders across each Cs (top minus bottom) and each CMFB sense capacitor (output minus vcmfb).
-* Bench-only: 1e12 H is open in band and noiseless. Each holder is cut off by 1e15 Ohm during the
-* transient, because ngspice stops at the first time step with a holder and a loop-break source
-* on the same node, and the deck closes it (alter rh... = 1m) before its operating point.
+* Bench-only: 1e12 H is open in band and noiseless. Each holder is cut off by 1e15 Ohm and its
+* inductor is 1 H during the transient, because ngspice stops at the first time steps with a
+* 1e12 H holder in place; the deck sets 1e12 H and closes the holder (alter rh... = 1m) before its
+* operating point.
 rhcp xdut.topp xhcp 1e15
-lhcp xhcp hcp 1e12
+lhcp xhcp hcp 1
 vhcp hcp xdut.botp {vcm_top-vcm}
 rhcn xdut.topn xhcn 1e15
-lhcn xhcn hcn 1e12
+lhcn xhcn hcn 1
 vhcn hcn xdut.botn {vcm_top-vcm}
 rhfp voutp xhfp 1e15
-lhfp xhfp hfp 1e12
+lhfp xhfp hfp 1
 vhfp hfp xdut.vcmfb 0
 rhfn voutn xhfn 1e15
-lhfn xhfn hfn 1e12
+lhfn xhfn hfn 1
 vhfn hfn xdut.vcmfb 0
 
 * vcmfb is tied only to capacitors until the holders close, so a bench-only switch sets it at

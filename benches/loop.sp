@@ -69,6 +69,10 @@ alter vhcp dc = $&tran1.cs_p
 alter vhcn dc = $&tran1.cs_n
 alter vhfp dc = $&tran1.cc_p
 alter vhfn dc = $&tran1.cc_n
+alter lhcp = 1e12
+alter lhcn = 1e12
+alter lhfp = 1e12
+alter lhfn = 1e12
 alter rhcp = 1m
 alter rhcn = 1m
 alter rhfp = 1m
@@ -161,7 +165,7 @@ let pm = 180 + ac2.ph_ugf
 let gmarg = -ac2.g180
 let ugf_mhz = ac2.ugf / 1e6
 let cm_pm = 180 + ac4.cm_ph
-let decays = (kick_peak gt 0) & (abs(kick_end) lt abs(kick_mid)) & (abs(kick_mid) lt kick_peak) & (kick_min gt -0.5 * kick_peak)
+let decays = (kick_peak gt 0) & (abs(kick_mid) lt 0.3 * kick_peak) & (abs(kick_end) lt 0.1 * kick_peak)
 echo "loop_low_db = $&ac2.t_low"
 echo "cm_low_db = $&ac4.cm_low"
 let kick_mv = 1000 * kick_peak

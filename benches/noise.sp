@@ -43,10 +43,15 @@ let vhigh = v(vdd)[k]
 alter @vph1[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vph1a[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vph2[pulse] = [ $&vhigh $&vhigh 0 1n 1n 1 2 ]
+alter @vfbctl[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter vhcp dc = $&cs_p
 alter vhcn dc = $&cs_n
 alter vhfp dc = $&cc_p
 alter vhfn dc = $&cc_n
+alter lhcp = 1e12
+alter lhcn = 1e12
+alter lhfp = 1e12
+alter lhfn = 1e12
 alter rhcp = 1m
 alter rhcn = 1m
 alter rhfp = 1m

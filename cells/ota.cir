@@ -1,7 +1,7 @@
 .ports vdd vss inp:in inn:in outp:out outn:out vcmfb:in rst:in rst_b:in ib_ota1:in ib_ota2:in
 * Bias mirrors
 Mbp1 ib_ota1 ib_ota1 vdd vdd pmos w=5u l=0.5u ng=1 ; one 5 um unit of the tail, 10 uA in
-Mt1 vs1 ib_ota1 vdd vdd pmos w=90u l=0.5u ng=18 ; 18 units, 180 uA: 150 uA pair plus 30 uA to the sensors
+Mt1 vs1 ib_ota1 vdd vdd pmos w=110u l=0.5u ng=22 ; 22 units, 220 uA: 150 uA pair plus a 70 uA surplus to the sensors, large enough to survive the mirror ratios at every corner
 Mbp2 ib_ota2 ib_ota2 vdd vdd pmos w=5u l=0.5u ng=1 ; 10 uA in
 Mbp3 vbn ib_ota2 vdd vdd pmos w=10u l=0.5u ng=2 ; 20 uA into the NMOS reference
 Mbn1 vbn vbn vss vss nmos w=2u l=1u ng=1 ; 10 uA/um at L = 1 um, low gm/Id for quiet first-stage loads
@@ -16,8 +16,9 @@ M1a n1a inp vs1 vs1 pmos w=48u l=0.5u ng=8 ; gm/Id near 12 at 75 uA, gm1 about 0
 M1b n1b inn vs1 vs1 pmos w=48u l=0.5u ng=8 ; matched pair, body on the source for tail headroom
 M1la n1a vbn vss vss nmos w=7.5u l=1u ng=3 ; 75 uA load at low gm/Id to keep its noise below the pair's
 M1lb n1b vbn vss vss nmos w=7.5u l=1u ng=3 ; matched load
-M1sa vs1 n1a vss vss nmos w=1u l=2u ng=1 ; common-mode sensor, takes the tail surplus and sets n1 near 0.56 V
-M1sb vs1 n1b vss vss nmos w=1u l=2u ng=1 ; its drain on the pair's common source sees no differential signal
+M1sa vs1 n1a vsx vss nmos w=16u l=0.5u ng=4 ; common-mode sensor at the density of M2, takes the tail surplus
+M1sb vs1 n1b vsx vss nmos w=16u l=0.5u ng=4 ; its drain on the pair's common source sees no differential signal
+Rsx vsx vss vss rppd w=1u l=10.7u b=0 ; 2.9 kOhm lifts n1 by 0.2 V above the Vgs of M2, the headroom of the second-stage tail, and tracks it over temperature
 Cw3 n1a vss cwire C=15f ; estimated wire load
 Cw4 n1b vss cwire C=15f ; estimated wire load
 * Second stage
@@ -53,7 +54,7 @@ Rzb n1bz n1b vss rppd w=1u l=2.4u b=0 ; matched nulling resistor
 Coa outp vss cmim w=27.6u l=27.6u ; 1.15 pF output capacitor lowers the second-stage noise
 Cob outn vss cmim w=27.6u l=27.6u ; 1.15 pF
 * Sampling-phase resets
-Mr1n n1a rst n1b vss nmos w=1u l=2u ng=1 ; long channel for its lower threshold at mid-rail
-Mr1p n1a rst_b n1b vdd pmos w=2u l=2u ng=1 ; PMOS half of the reset gate
-Mr2n n2a rst n2b vss nmos w=1u l=2u ng=1 ; long channel
-Mr2p n2a rst_b n2b vdd pmos w=2u l=2u ng=1 ; PMOS half
+Mr1n n1a rst n1b vss nmos w=10u l=0.5u ng=4 ; 1.3 kOhm at ss_cold clears Cm1's charge within the sampling phase, half-micron for a lower threshold
+Mr1p n1a rst_b n1b vdd pmos w=20u l=0.3u ng=8 ; PMOS half of the reset gate
+Mr2n n2a rst n2b vss nmos w=4u l=0.5u ng=2 ; smaller than the first-stage gate to keep C2 low, half-micron for a lower threshold
+Mr2p n2a rst_b n2b vdd pmos w=8u l=0.3u ng=4 ; PMOS half

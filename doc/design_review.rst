@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who worked concrete cases
+through the requirements and the plan by hand. A second reading of the plan added two cases
+(S1 and S2). Each finding below gives the failing case, its severity, the fix, and the test or
+run of this project that covers it. A fix that is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The OTA inputs and vcmfb are tied only to capacitors in hold, and the kit's gate
+       leakage makes a 1 TOhm anchor drift by far more than the loop can tolerate.
+     - serious
+     - DC holders (1e12 H in series with the transient's capacitor voltage) across each Cs and
+       each CMFB sense capacitor, phases set to hold by ``alter``, in benches/hold_sources.inc.
+     - The loop bench prints its operating point beside the transient's and gives no figure
+       past 1 mV at an input, 5 mV at an output or vcmfb, or 5% in the tail current.
+   * - R2
+     - The second-stage noise of a DFCFC OTA goes with gm3/(Gd CL), and the plan's first
+       estimate reached 250 to 380 uV against 200 uV.
+     - serious
+     - A 1.2 mS damping transconductance, gm3 near 2.5 mS at gm/Id 16, and a 1.15 pF output
+       capacitor on each side.
+     - The noise row at tt. ``make noise`` is not built yet.
+   * - R3
+     - The switched-capacitor CMFB removes only part of its error each hold, so a floating
+       start leaves the output common mode far from 0.6 V.
+     - serious
+     - The settle bench starts in sampling with vcmfb, outputs and top plates set by ``.ic``,
+       runs six periods of pre-roll, and the refresh capacitor is 0.43 of the sense capacitor.
+     - The settle bench prints no figure if vocm moves more than 1 mV between its last two
+       holds (``vocm_move_mv``). The 0.2 V shift of the vcmfb start value has not been run.
+   * - R4
+     - The supply-ramp start-up passes with no start-up device.
+     - serious
+     - A second case released from the forced zero-current state; the worse counts.
+     - The planted fault tests/faults/no_startup.patch fails ``bias_startup``.
+   * - R5
+     - A short NMOS reset is off at mid-rail at ss_cold, so the inner nodes do not start
+       balanced and a top plate steps below ground.
+     - serious
+     - CMOS reset gates on the first- and second-stage outputs with half-micron NMOS.
+     - The settle bench prints ``n1_diff_mv``, ``n2_diff_mv`` and ``top_min_v``.
+   * - R6
+     - At ss_hot the bias raises every Vdsat, and a third-stage PMOS at gm/Id 10 runs out of
+       headroom at +FS.
+     - serious
+     - Third-stage PMOS at gm/Id near 16 at tt.
+     - The gain bench prints Vsd minus Vdsat of the third-stage PMOS and of the tail.
+   * - R7
+     - The crossed Cm1 is positive common-mode feedback around stages 2 and 3, and with a low
+       common-mode conductance the held-vcmfb plant has right-half-plane poles.
+     - serious
+     - The second stage is source-coupled with its own tail, so this loop has almost no gain;
+       the first- and second-stage outputs still get a common-mode path (tail-surplus sensors on
+       the first stage, diode and cross-coupled loads on the second).
+     - The loop bench kicks both outputs with vcmfb held and prints ``cm_pm_deg`` only if the
+       kick decays.
+   * - R8
+     - The thresholds of a short NMOS and PMOS add up to more than 1.08 V at mid-rail at
+       ss_cold.
+     - serious
+     - Half-micron NMOS and 0.3 um PMOS in every transmission gate.
+     - ``tgate_ron`` at every corner.
+   * - R9
+     - The slew target counted Itail/Cm1, while each crossed Cm1 carries only Itail/2.
+     - minor
+     - Slew taken as the smaller of Itail/(2 Cm1) and the sink current over the load.
+     - The settle bench prints the largest slope of each output.
+   * - R10
+     - The sampled noise was taken as 2kT/Cs, while the frozen charge has variance kT(Cs+Cp).
+     - minor
+     - 2kT(Cs+Cp)/Cs^2 with beta from the same run.
+     - The noise arithmetic test (1 pF and 0.15 pF at 300 K give 97.6 uV).
+   * - R11
+     - ngspice's input-referred noise divides by the gain from a source that the open TGs
+       disconnect in hold.
+     - minor
+     - The noise bench reads the output noise at unity gain.
+     - The noise row.
+   * - R12
+     - The CPU budget counted 14 transients instead of about 46.
+     - minor
+     - One settle run is timed first: 12 s of CPU at tt.
+     - CI prints its own elapsed time.
+   * - R13
+     - The step from code 7 to code 8 is one LSB plus two bypass-switch resistances.
+     - minor
+     - Each bypass switch is 0.14 LSB at ss, 85 C, 1.08 V.
+     - The trim bench prints every code's current at each corner.
+   * - R14
+     - A TG's resistance can't be read from a DC sweep into a capacitor.
+     - minor
+     - A small test current at each input level.
+     - ``tgate_ron``.
+   * - S1
+     - No bench simulates the extracted OTA core, so the rows that the specification holds to
+       the extracted core could pass on schematics alone.
+     - serious
+     - The core (ota plus cmfb) is to be drawn as one cell with a configuration of kind analog
+       of its own, and settle and loop are to use its extracted netlist and fail without it.
+       Not built yet.
+     - Listed in signoff/pending as ``core_layout`` and ``settling_extracted``; every figure
+       of this project is marked as coming from the schematic.
+   * - S2
+     - Trim is done at 27 C, so a bench guard at 10% of the nominal bias rejects a correctly
+       trimmed part at every hot and cold corner, and choosing a code at each temperature hides
+       the slow and cold part.
+     - serious
+     - Every corner bench uses the code that trim picks at 27 C for its process and supply
+       (spice/trim_codes.spice, typed out by tools/trimcodes.py), and the settle guard compares
+       the bias with its expected value at the bench temperature.
+     - The trim bench prints ``table_delta``, and a goal holds it at zero; the settle bench
+       prints ``bias_dev_pct``.
