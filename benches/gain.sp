@@ -52,15 +52,12 @@ ibrk_n 0 gate_inn dc 0 ac 0
 xdut vdd 0 vinp vinn voutp voutn vcm vcm_top phi1 phi1a phi2 trim0 trim1 trim2 trim3 itest sh_break
 .include $ROOT/benches/hold_sources.inc
 
-* Raise the pivot threshold: with the default the transient stops at its first time step once the
-* zero-volt break sources sit on the gates next to the holders.
-.options pivrel=0.1
-
 .control
 set good_plus = 0
 set good_minus = 0
 save v(vdd) v(voutp) v(voutn) v(xdut.topp) v(xdut.topn) v(xdut.botp) v(xdut.botn) v(xdut.vcmfb) v(xdut.gate_inp) v(xdut.gate_inn) v(xdut.xota.vs1) i(v.xdut.vbrk_p) i(v.xdut.vbrk_n)
-save @n.xdut.xota.xmt1.nsg13_lv_pmos[ids] @n.xdut.xota.xmt1.nsg13_lv_pmos[vdss] @n.xdut.xota.xm3a.nsg13_lv_pmos[vdss] @n.xdut.xota.xm3b.nsg13_lv_pmos[vdss]
+save @n.xdut.xota.xmt1.nsg13_lv_pmos[ids] @n.xdut.xota.xmt1.nsg13_lv_pmos[vds] @n.xdut.xota.xmt1.nsg13_lv_pmos[vdss]
+save @n.xdut.xota.xm3a.nsg13_lv_pmos[vds] @n.xdut.xota.xm3a.nsg13_lv_pmos[vdss] @n.xdut.xota.xm3b.nsg13_lv_pmos[vds] @n.xdut.xota.xm3b.nsg13_lv_pmos[vdss]
 
 foreach step 0.25 -0.25
   destroy all
@@ -106,6 +103,10 @@ foreach step 0.25 -0.25
   alter vhcn dc = $&cs_n
   alter vhfp dc = $&cc_p
   alter vhfn dc = $&cc_n
+  alter lhcp = 1e12
+  alter lhcn = 1e12
+  alter lhfp = 1e12
+  alter lhfn = 1e12
   alter rhcp = 1m
   alter rhcn = 1m
   alter rhfp = 1m
@@ -137,15 +138,19 @@ foreach step 0.25 -0.25
 
   * headroom of the tail and of the third-stage PMOS on the high output
   let tail_vsd = v(vdd) - v(xdut.xota.vs1)
+  let tail_vds = @n.xdut.xota.xmt1.nsg13_lv_pmos[vds]
   let tail_vdss = @n.xdut.xota.xmt1.nsg13_lv_pmos[vdss]
   if $step gt 0
     let m3_vsd = v(vdd) - v(voutp)
+    let m3_vds = @n.xdut.xota.xm3b.nsg13_lv_pmos[vds]
     let m3_vdss = @n.xdut.xota.xm3b.nsg13_lv_pmos[vdss]
   else
     let m3_vsd = v(vdd) - v(voutn)
+    let m3_vds = @n.xdut.xota.xm3a.nsg13_lv_pmos[vds]
     let m3_vdss = @n.xdut.xota.xm3a.nsg13_lv_pmos[vdss]
   end
-  echo "$side tail: vsd $&tail_vsd vdsat $&tail_vdss; third stage: vsd $&m3_vsd vdsat $&m3_vdss"
+  echo "$side tail: vsd $&tail_vsd (model vds $&tail_vds) vdsat $&tail_vdss"
+  echo "$side third stage: vsd $&m3_vsd (model vds $&m3_vds) vdsat $&m3_vdss"
   let tail_margin = 1000 * (tail_vsd - tail_vdss)
   let m3_margin = 1000 * (m3_vsd - m3_vdss)
   set tail_margin = $&tail_margin

@@ -40,8 +40,9 @@ xln voutn 0 cap_cmim w=25.77u l=25.77u
 * DC holders across each Cs (top minus bottom) and each CMFB sense capacitor (output minus vcmfb).
 * Bench-only: 1e12 H is open in band and noiseless. Each holder is cut off by 1e15 Ohm and its
 * inductor is 1 H during the transient, because ngspice stops at the first time steps with a
-* 1e12 H holder in place; the deck sets 1e12 H and closes the holder (alter rh... = 1m) before its
-* operating point.
+* 1e12 H holder in place; the deck sets 1e12 H and closes the holders (alter rh... = 1m) before its
+* operating point. Close only one of the two sense-capacitor holders: both would fix the output
+* differential at DC against the OTA's own loop.
 rhcp xdut.topp xhcp 1e15
 lhcp xhcp hcp 1
 vhcp hcp xdut.botp {vcm_top-vcm}

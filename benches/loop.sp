@@ -76,7 +76,6 @@ alter lhfn = 1e12
 alter rhcp = 1m
 alter rhcn = 1m
 alter rhfp = 1m
-alter rhfn = 1m
 save all @n.xdut.xota.xmt1.nsg13_lv_pmos[ids]
 op
 let op_inp = v(xdut.topn)
@@ -145,7 +144,6 @@ alter lhfn = 1
 alter rhcp = 1k
 alter rhcn = 1k
 alter rhfp = 1k
-alter rhfn = 1k
 alter @ikp[pulse] = [ 0 100u 5n 0.1n 0.1n 1n 1 ]
 alter @ikn[pulse] = [ 0 100u 5n 0.1n 0.1n 1n 1 ]
 tran 0.1n 205n

@@ -55,7 +55,6 @@ alter lhfn = 1e12
 alter rhcp = 1m
 alter rhcn = 1m
 alter rhfp = 1m
-alter rhfn = 1m
 
 * compare the operating point with the transient
 op

@@ -122,12 +122,15 @@ def main():
         drift[temp] = reading[code]
         say(f"code {code} at {temp} C: {drift[temp]:.4f} uA")
 
+    # the other benches must use the code picked here
+    committed = table_code(os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]))
+    if committed != code:
+        raise trim.TrimError(f"{TABLE.name} holds code {committed} for this corner, the trim "
+                             f"picks {code}: run tools/trimcodes.py")
+
     # print the figures
     print(f"err_pct = {trim.error_pct(table[code]):.4f}")
     print(f"code = {code}")
-    committed = table_code(os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]))
-    print(f"table_code = {committed}")
-    print(f"table_delta = {code - committed}")
     print(f"untrimmed_pct = {trim.error_pct(table[8]):.4f}")
     print(f"drift_pct = {100 * (drift[85] - drift[-40]) / table[code]:.4f}")
     print(f"cold_ua = {drift[-40]:.4f}")

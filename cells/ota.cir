@@ -4,7 +4,7 @@ Mbp1 ib_ota1 ib_ota1 vdd vdd pmos w=5u l=0.5u ng=1 ; one 5 um unit of the tail, 
 Mt1 vs1 ib_ota1 vdd vdd pmos w=110u l=0.5u ng=22 ; 22 units, 220 uA: 150 uA pair plus a 70 uA surplus to the sensors, large enough to survive the mirror ratios at every corner
 Mbp2 ib_ota2 ib_ota2 vdd vdd pmos w=5u l=0.5u ng=1 ; 10 uA in
 Mbp3 vbn ib_ota2 vdd vdd pmos w=10u l=0.5u ng=2 ; 20 uA into the NMOS reference
-Mbn1 vbn vbn vss vss nmos w=2u l=1u ng=1 ; 10 uA/um at L = 1 um, low gm/Id for quiet first-stage loads
+Mbn1 vbn vbn vss vss nmos w=1u l=1u ng=1 ; 20 uA/um at L = 1 um, low gm/Id for quiet first-stage loads
 Mbp4 vbt ib_ota2 vdd vdd pmos w=10u l=0.5u ng=2 ; 20 uA into the tail reference
 Mbn2 vbt vbt vss vss nmos w=5u l=0.5u ng=1 ; 4 uA/um at gm/Id near 14 for the tail's headroom
 Mt2 vs2 vbt vss vss nmos w=75u l=0.5u ng=15 ; 300 uA second-stage tail, Vdsat near 0.13 V
@@ -12,10 +12,10 @@ Cw9 vbt vss cwire C=10f ; estimated wire load
 Cw1 vbn vss cwire C=10f ; estimated wire load
 Cw2 ib_ota1 vss cwire C=10f ; estimated wire load
 * First stage
-M1a n1a inp vs1 vs1 pmos w=48u l=0.5u ng=8 ; gm/Id near 12 at 75 uA, gm1 about 0.9 mS
-M1b n1b inn vs1 vs1 pmos w=48u l=0.5u ng=8 ; matched pair, body on the source for tail headroom
-M1la n1a vbn vss vss nmos w=7.5u l=1u ng=3 ; 75 uA load at low gm/Id to keep its noise below the pair's
-M1lb n1b vbn vss vss nmos w=7.5u l=1u ng=3 ; matched load
+M1a n1a inp vs1 vs1 pmos w=48u l=0.3u ng=8 ; gm/Id near 12 at 75 uA, short so its gate adds only 150 fF to the top plate
+M1b n1b inn vs1 vs1 pmos w=48u l=0.3u ng=8 ; matched pair, body on the source for tail headroom
+M1la n1a vbn vss vss nmos w=3.75u l=1u ng=1 ; 75 uA load at low gm/Id to keep its noise below the pair's
+M1lb n1b vbn vss vss nmos w=3.75u l=1u ng=1 ; matched load
 M1sa vs1 n1a vsx vss nmos w=16u l=0.5u ng=4 ; common-mode sensor at the density of M2, takes the tail surplus
 M1sb vs1 n1b vsx vss nmos w=16u l=0.5u ng=4 ; its drain on the pair's common source sees no differential signal
 Rsx vsx vss vss rppd w=1u l=10.7u b=0 ; 2.9 kOhm lifts n1 by 0.2 V above the Vgs of M2, the headroom of the second-stage tail, and tracks it over temperature
@@ -47,12 +47,12 @@ M4xb ndb nda vss vss nmos w=4u l=0.5u ng=1 ; cross-coupled half
 Cm2a nda n2a cmim w=25.8u l=25.8u ; 1 pF, puts the DFC corner near 10 MHz
 Cm2b ndb n2b cmim w=25.8u l=25.8u ; 1 pF
 * Compensation and output
-Cm1a outp n1az cmim w=31.6u l=31.6u ; 1.5 pF crossed Miller capacitor, unity-gain frequency near 80 MHz
-Rza n1az n1a vss rppd w=1u l=2.4u b=0 ; 690 Ohm moves the feedforward zero of Cm1 into the left half-plane
-Cm1b outn n1bz cmim w=31.6u l=31.6u ; 1.5 pF
-Rzb n1bz n1b vss rppd w=1u l=2.4u b=0 ; matched nulling resistor
-Coa outp vss cmim w=27.6u l=27.6u ; 1.15 pF output capacitor lowers the second-stage noise
-Cob outn vss cmim w=27.6u l=27.6u ; 1.15 pF
+Cm1a outp n1az cmim w=44.7u l=44.7u ; 3 pF crossed Miller capacitor, unity-gain frequency near 52 MHz for the noise
+Rza n1az n1a vss rppd w=1u l=1.54u b=0 ; 470 Ohm moves the feedforward zero of Cm1 into the left half-plane
+Cm1b outn n1bz cmim w=44.7u l=44.7u ; 3 pF
+Rzb n1bz n1b vss rppd w=1u l=1.54u b=0 ; matched nulling resistor
+Coa outp vss cmim w=48.2u l=48.2u ; 3.5 pF output capacitor lowers the second- and third-stage noise
+Cob outn vss cmim w=48.2u l=48.2u ; 3.5 pF
 * Sampling-phase resets
 Mr1n n1a rst n1b vss nmos w=10u l=0.5u ng=4 ; 1.3 kOhm at ss_cold clears Cm1's charge within the sampling phase, half-micron for a lower threshold
 Mr1p n1a rst_b n1b vdd pmos w=20u l=0.3u ng=8 ; PMOS half of the reset gate
