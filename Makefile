@@ -16,7 +16,7 @@ else
   CORNERS := $(CORNER)
 endif
 
-.PHONY: all netlist schematics sim corners trim test noise layout extract postsim model datasheet clean
+.PHONY: all netlist schematics sim corners mismatch trim trimcodes test noise layout extract postsim model datasheet clean
 
 all: netlist
 
@@ -33,12 +33,20 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
 
 sim: netlist
-	@for corner in $(CORNERS); do signoff sim $(CONFIG) settle --corner $$corner || exit 1; done
+	@for corner in $(CORNERS); do signoff sim $(CONFIG) settle --corner $$corner --samples 0 || exit 1; done
 
 corners: netlist
-	@for bench in settle loop gain noise tgate startup; do \
-	  for corner in tt ss_hot ss_cold ff_cold; do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
-	done
+	@status=0; for bench in settle loop gain noise tgate startup trim; do \
+	  for corner in tt ss_hot ss_cold ff_cold; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || status=1; \
+	  done; \
+	done; exit $$status
+
+mismatch: netlist
+	signoff sim $(CONFIG) settle --corner tt
+
+trimcodes: netlist
+	$(PYTHON) tools/trimcodes.py
 
 trim: netlist
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) trim --corner $$corner || exit 1; done

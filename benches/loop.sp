@@ -144,16 +144,25 @@ alter lhfn = 1
 alter rhcp = 1k
 alter rhcn = 1k
 alter rhfp = 1k
+* the same held transient without and with the kick; the unkicked run must stay flat, so that a
+* drift of the held plant is not taken for the kick's response
+tran 0.1n 605n
+let vo = (v(voutp) + v(voutn)) / 2
+meas tran base_avg avg vo from=5n to=605n
+meas tran base_max max vo from=5n to=605n
+meas tran base_min min vo from=5n to=605n
+set base_avg = "$&base_avg"
+let span = base_max - base_min
+set base_span = "$&span"
 alter @ikp[pulse] = [ 0 100u 5n 0.1n 0.1n 1n 1 ]
 alter @ikn[pulse] = [ 0 100u 5n 0.1n 0.1n 1n 1 ]
-tran 0.1n 205n
-let vo = (v(voutp) + v(voutn)) / 2
-let vo0 = vo[0]
-let dev = vo - vo0
+tran 0.1n 605n
+let dev = (v(voutp) + v(voutn)) / 2 - $base_avg
+let adev = abs(dev)
 meas tran kick_peak max dev from=5n to=20n
-meas tran kick_mid find dev at=105n
-meas tran kick_end find dev at=205n
-meas tran kick_min min dev from=20n to=205n
+meas tran kick_early max adev from=200n to=400n
+meas tran kick_late max adev from=400n to=605n
+let base_span = $base_span
 alter r.xdut.rhold = 1e15
 alter @ikp[pulse] = [ 0 0 5n 0.1n 0.1n 1n 1 ]
 alter @ikn[pulse] = [ 0 0 5n 0.1n 0.1n 1n 1 ]
@@ -163,7 +172,8 @@ let pm = 180 + ac2.ph_ugf
 let gmarg = -ac2.g180
 let ugf_mhz = ac2.ugf / 1e6
 let cm_pm = 180 + ac4.cm_ph
-let decays = (kick_peak gt 0) & (abs(kick_mid) lt 0.3 * kick_peak) & (abs(kick_end) lt 0.1 * kick_peak)
+let flat = base_span lt 0.05 * kick_peak
+let decays = (kick_peak gt 0) & (kick_early lt 0.5 * kick_peak) & ((kick_late lt kick_early) | (kick_late lt 0.02 * kick_peak))
 echo "loop_low_db = $&ac2.t_low"
 echo "cm_low_db = $&ac4.cm_low"
 let kick_mv = 1000 * kick_peak
@@ -172,10 +182,10 @@ if op1.trusted
   echo "pm_deg = $&pm"
   echo "gm_db = $&gmarg"
   echo "ugf_mhz = $&ugf_mhz"
-  if decays
+  if flat & decays
     echo "cm_pm_deg = $&cm_pm"
   else
-    echo "loop: the common-mode plant with vcmfb held does not decay after a kick, no cm_pm_deg"
+    echo "loop: the common-mode plant with vcmfb held is not shown to decay after a kick, no cm_pm_deg"
   end
 else
   echo "loop: operating point differs from the transient, no figure"

@@ -1,0 +1,130 @@
+# Comdaf
+
+Comdaf is a fully differential flip-around sample-and-hold for the front end of a 10-bit
+pipelined ADC on IHP SG13G2 at 1.2 V. Each side samples its input onto a 1 pF cap_cmim with
+bottom-plate sampling, and in hold the same capacitor is flipped around a three-stage OTA with
+damping-factor-control frequency compensation (DFCFC), so the held output equals the sampled input
+with no capacitor-ratio error. A switched-capacitor CMFB holds the output common mode at 0.6 V,
+and a constant-gm bias with a 4-bit rppd trim feeds the OTA. It is meant to settle to 0.05% of a
+1 V full scale within one hold phase at 10 MS/s.
+
+```
+           phi1 TG                 phi1a NMOS
+  vinp ───o/o───┬──── Cs 1 pF ────┬───o/o─── vcm_top (0.3 V)
+                │ bottom      top │
+                │                 └─────────────► inn ┐
+                └───o/o──── voutp ◄───────────────── │ OTA │ ──► voutp, voutn (1 pF loads)
+                   phi2 TG (3 in parallel)    inp ──► │     │ ◄── vcmfb ◄── SC CMFB ◄── vcm (0.6 V)
+  vinn, its Cs, inp and voutn mirror this side.
+  bias (constant-gm, trim0..3, itest) ──► ib_ota1, ib_ota2, ib_cmfb
+  phi1, phi1a, phi2 ──► clkbuf ──► true and complement of every phase
+```
+
+This is a first cut on transistors. It does its job at the typical corner and is not yet closed
+at every corner or drawn. What is still open is listed in signoff/pending, which CI prints.
+
+## Results
+
+Every figure below is from the schematic (xschem leaves netlisted with estimated wire loads),
+simulated with ngspice 45 by `signoff run signoff/comdaf.toml` on the commit that carries this
+table. The loop figures come from `signoff sim signoff/comdaf.toml loop --corner CORNER
+--samples 0` on the same circuit. None is from an extracted layout, because the core is not drawn
+yet. The noise is an estimate from `.noise` in the frozen hold configuration plus the sampled
+kT/C, since ngspice has no periodic noise analysis.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| settling error, full-scale step, end of hold | at most 0.05% | 0.0024% | no figure at ss_cold | met at tt, open at ss_cold |
+| settling error with mismatch, 10 samples at tt | at most 0.05% | | 0.219% | open, 2 of 10 samples miss |
+| loop phase margin in hold | at least 50 deg | 63.1 deg | 56.3 deg at ss_cold | met |
+| common-mode loop phase margin | at least 45 deg | 97.0 deg | 83.7 deg at ss_cold | met |
+| OTA DC gain at 0.25 V swing | at least 75 dB | 78.8 dB | 71.9 dB at ss_hot | open |
+| input-referred noise | at most 200 uV | 189 uV | (tt only) | met |
+| supply current | at most 1.6 mA (stretch 1.2 mA) | 0.977 mA | (tt only) | met |
+| output common mode error | at most 30 mV | 11.3 mV | no figure at ss_cold | open |
+| transmission-gate resistance | at most 5 kOhm | 476 Ohm | 1319 Ohm at ss_cold | met |
+| bias start-up time | at most 10 us | 1.16 us | 1.51 us at ss_cold | met |
+| bias current after trim | within 5% | -0.03% (code 8) | 1.70% at ff_cold (code 4) | met |
+| bias current at code 8 (printed) | | -0.03% | +21.6% at ff_cold | |
+| bias drift, -40 C to 85 C (printed) | | 47.9% | 49.6% at ss | |
+| model agreement, SFDR, logic, flow | | | | not built yet |
+
+One settle run at tt (nine periods, whole sample-and-hold) takes 12 s of CPU time on this
+machine.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| IHP SG13G2 PDK under `$PDK_ROOT` | models, xschem symbols |
+| xschem | netlists the leaf schematics |
+| ngspice 45 | every simulation |
+| `signoff` | the project's sign-off: it runs the benches at every corner and holds each figure to the specification's limits |
+| Python 3 with pytest | the trim and noise code and their tests, the schematic writer |
+
+Only a run of `signoff run signoff/comdaf.toml` that ends with SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Use
+
+On a fresh clone, with the tools above installed:
+
+    make sim CORNER=tt      # the settle bench: the whole sample-and-hold at one corner
+    make test               # pytest, then signoff run signoff/comdaf.toml
+
+`CORNER` takes a corner name (tt, ss_hot, ss_cold, ff_cold) or a process (ss runs both slow
+corners, ff runs ff_cold).
+
+| Target | What it does |
+|---|---|
+| `make netlist` | types out cells/*.sch and *.sym from cells/*.cir and netlists them into build/netlist |
+| `make sim CORNER=tt` | settle bench at a corner |
+| `make corners` | every transistor bench at the four corners |
+| `make mismatch` | settle bench at tt with the ten mismatch samples |
+| `make trim CORNER=ss` | trim bench at a corner |
+| `make trimcodes` | reruns the trim bench at tt, ss_hot and ff_cold and rewrites spice/trim_codes.spice |
+| `make test` | every test and the whole sign-off |
+| `make noise`, `make layout extract postsim`, `make model datasheet` | not built yet: each stops with an error |
+
+## Design
+
+| Cell | Source | Contents |
+|---|---|---|
+| ota | cells/ota.cir | PMOS pair with tail-surplus common-mode sensors, source-coupled NMOS second stage with diode and cross-coupled PMOS loads, PMOS class-A third stage with NMOS sinks on vcmfb, DFC block, crossed 3 pF Cm1 with 470 Ohm nulling resistors, 1 pF Cm2, 3.5 pF output capacitors, sampling-phase reset gates |
+| cmfb | cells/cmfb.cir | 200 fF sense and 150 fF refresh capacitors, their gates, the sink-gate reference |
+| bias | cells/bias.cir | constant-gm core (K = 4) with start-up, 4-bit rppd trim, test mirror, cascoded current outputs |
+| tgate, topswitch | cells/tgate.cir, cells/topswitch.cir | CMOS transmission gate, NMOS top-plate switch |
+| sampcaps | cells/sampcaps.cir | the two 1 pF cap_cmim |
+| clkbuf | cells/clkbuf.cir | inverter chains for true and complement of each phase |
+| sh | spice/sh.spice | the top level (hand-written) |
+
+Each leaf is written as a device list with the reason for each size (cells/NAME.cir), and
+tools/mksch.py types out the xschem schematic and symbol from it. spice/trim_codes.spice holds
+the trim code that the trim bench picks at 27 C for each process and supply, and every corner
+bench uses it. The trim bench fails when the table is stale.
+
+The second stage is source-coupled, so the crossed Cm1, which is positive feedback for common-mode
+signals, has almost no loop gain around stages 2 and 3 with vcmfb held. The first-stage outputs
+get their common mode from two sensors that take the surplus of the tail current, and the
+second-stage outputs from their diode and cross-coupled loads, which add no differential load.
+
+doc/design_review.rst holds the findings of the plan's review and the test that covers each one.
+doc/failures.md keeps each design failure met so far, with its cause and fix.
+
+## Benches
+
+| Bench | Deck | Figures |
+|---|---|---|
+| settle | benches/settle.sp | err_pct, idd_ma, vocm_err_mv, offset_mv, stage differentials, lowest top plate, output slopes |
+| loop | benches/loop.sp | pm_deg, gm_db, ugf_mhz, cm_pm_deg (only after a held-vcmfb kick decays) |
+| gain | benches/gain.sp | gain_db at +FS and -FS, third-stage and tail headroom |
+| noise | benches/noise.sp, benches/noise_post.py | in_uvrms, ota_uvrms, ktc_uvrms, beta, cp_ff |
+| tgate | benches/tgate.sp | ron_max_ohm, ron_flip_ohm |
+| startup | benches/startup.sp | t_us, the worse of a supply ramp and a release from the zero-current state |
+| trim | benches/trim.py | err_pct, code, untrimmed_pct, drift_pct, every code's current |
+| clkbuf | benches/clkbuf.sp | delays, skews and edges of the phase buffers (no row) |
+
+The loop, gain and noise benches take their hold-phase operating point from a transient to the
+end of a hold, with DC holders across each sampling and CMFB sense capacitor
+(benches/hold_sources.inc), and print no figure if that operating point moves away from the
+transient.
