@@ -49,7 +49,7 @@ kT/C, since ngspice has no periodic noise analysis.
 | bias drift, -40 C to 85 C (printed) | | 47.9% | 49.6% at ss | |
 | model agreement, SFDR, logic, flow | | | | not built yet |
 
-One settle run at tt (nine periods, whole sample-and-hold) takes 12 s of CPU time on this
+One settle run at tt (nine periods, whole sample-and-hold) takes 15 s of CPU time on this
 machine.
 
 ## Tools
