@@ -19,10 +19,25 @@ schematic, in the run named beside them.
   match the density of the second-stage pair and sit on a 2.9 kOhm rppd, which lifts the first
   stage by the tail's headroom. The surplus is still a difference of two mirrored currents, and
   at ss_cold it falls to about half of its tt value. This is not solved (see the settling entry).
-- **Large-signal ringing at ss_cold.** At ss_cold a full-scale step rings for the whole hold
-  phase and the settling error is several percent, while the small-signal loop has 60 degrees.
-  The DFC output (nda) is driven below ground through Cm2 while the second stage slews, so the
-  damping stage clips. Still open; three attempts are not yet recorded.
+- **Full-scale steps ring at ss_cold.** At ss_cold a full-scale step overshoots to about 0.7 V
+  differential and rings for the whole hold, so the settle bench prints no figure (its output
+  common mode moves by 3 to 17 mV between holds), while a 0.1 V step settles to 0.008% and the
+  small-signal loop has 56 degrees. During the slew the falling output is held to its sink
+  current, the second-stage output of that side runs to the rail, the DFC output is pulled to
+  ground, and after the overshoot both output devices leave saturation at 1.08 V. Three attempts
+  are recorded, each run at tt, ss_hot, ss_cold and ff_cold on a copy of the tree (settle bench,
+  `--samples 0`):
+  1. The first-stage common mode was regulated by a PMOS amplifier that holds the second-stage
+     tail at 0.15 V, in place of the tail-surplus sensors. The tail then had 0.10 to 0.24 V at the
+     four corners, but ss_cold still ended at 0.43 V differential, and ss_hot moved to 0.042%.
+  2. The third stage was made 1.4 times stronger (200 uA per side) so that the sinks outrun the
+     first stage's slew. ss_cold ended at 0.46 V differential and tt moved to 0.022%.
+  3. The cross-coupled DFC load was replaced by a strong-inversion diode with a 2 pF Cm2, so that
+     it can't latch. The damping fell (53 degrees at tt, 0.106% at tt) and ss_cold ended at
+     0.35 V differential.
+  None was kept. The row stays open with its best figure. The estimate that follows is that the
+  sinks must carry about 1.3 times (C_L + Cm1) Itail/(2 Cm1), some 250 uA per side, for the third
+  stage to stay out of saturation, which the noise and current budgets don't allow as sized.
 - **Reset gates too weak.** The first long-channel reset gates (1 um by 2 um) left 39 mV on the
   first-stage outputs and 424 mV on the second-stage outputs at the end of sampling at ss_cold,
   because Cm1's charge has to be cleared through them. Half-micron CMOS gates of 10 um and
