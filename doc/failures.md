@@ -35,7 +35,15 @@ schematic, in the run named beside them.
   3. The cross-coupled DFC load was replaced by a strong-inversion diode with a 2 pF Cm2, so that
      it can't latch. The damping fell (53 degrees at tt, 0.106% at tt) and ss_cold ended at
      0.35 V differential.
-  None was kept. The row stays open with its best figure. The estimate that follows is that the
+  Three more were run at tt and ss_cold after those, and none was kept either:
+  4. A third stage twice as strong (286 uA per side) settles at every corner (0.044% at ss_cold,
+     0.020% at tt), but the second-stage noise grows with gm3 and the noise row goes to 229 uV.
+     With gm4 doubled as well the noise is 201 uV and ss_cold rings again.
+  5. A cross-coupled DFC load of 0.8 or 0.7 times the diode, for a restoring force, cost 8 to
+     12 degrees at tt (0.040% and 0.073% at tt) and did not help ss_cold.
+  6. A DFC pair with source degeneration and twice the current, for a wider linear range, gave
+     209 uV of noise and still rang at ss_cold.
+  The row stays open with its best figure. The estimate that follows is that the
   sinks must carry about 1.3 times (C_L + Cm1) Itail/(2 Cm1), some 250 uA per side, for the third
   stage to stay out of saturation, which the noise and current budgets don't allow as sized.
 - **Reset gates too weak.** The first long-channel reset gates (1 um by 2 um) left 39 mV on the
