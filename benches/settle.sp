@@ -26,9 +26,9 @@ vvct vcts 0 {vcm_top}
 rvcm vcms vcm 50
 rvct vcts vcm_top 50
 
-* inputs through 50 Ohm: six periods of pre-roll, then zero, +FS and -FS
-vinps vinps 0 pwl(0 {vcm} 660n {vcm} 660.2n {vcm+0.25} 760n {vcm+0.25} 760.2n {vcm-0.25})
-vinns vinns 0 pwl(0 {vcm} 660n {vcm} 660.2n {vcm-0.25} 760n {vcm-0.25} 760.2n {vcm+0.25})
+* inputs through 50 Ohm: nine periods of pre-roll, then zero, +FS and -FS
+vinps vinps 0 pwl(0 {vcm} 960n {vcm} 960.2n {vcm+0.25} 1060n {vcm+0.25} 1060.2n {vcm-0.25})
+vinns vinns 0 pwl(0 {vcm} 960n {vcm} 960.2n {vcm-0.25} 1060n {vcm-0.25} 1060.2n {vcm+0.25})
 rinp vinps vinp 50
 rinn vinns vinn 50
 
@@ -44,41 +44,41 @@ rtemp tsense 0 1meg
 
 .control
 save v(voutp) v(voutn) v(vinp) v(vinn) v(vcms) i(vdd) i(vit) v(tsense) v(xdut.topp) v(xdut.topn) v(xdut.xota.n1a) v(xdut.xota.n1b) v(xdut.xota.n2a) v(xdut.xota.n2b)
-tran 0.1n 900n
+tran 0.1n 1200n
 
 * end-of-hold outputs and sampled inputs of the last three periods
 let vd = v(voutp) - v(voutn)
 let vi = v(vinp) - v(vinn)
 let vo = (v(voutp) + v(voutn)) / 2
-meas tran vdzero find vd at=697.8n
-meas tran vdplus find vd at=797.8n
-meas tran vdminus find vd at=897.8n
-meas tran vizero find vi at=646.9n
-meas tran viplus find vi at=746.9n
-meas tran viminus find vi at=846.9n
-meas tran vozero find vo at=697.8n
-meas tran voplus find vo at=797.8n
-meas tran vominus find vo at=897.8n
+meas tran vdzero find vd at=997.8n
+meas tran vdplus find vd at=1097.8n
+meas tran vdminus find vd at=1197.8n
+meas tran vizero find vi at=946.9n
+meas tran viplus find vi at=1046.9n
+meas tran viminus find vi at=1146.9n
+meas tran vozero find vo at=997.8n
+meas tran voplus find vo at=1097.8n
+meas tran vominus find vo at=1197.8n
 
 * supply current and bias over the signal periods
-meas tran iavg avg i(vdd) from=600n to=900n
-meas tran itest avg i(vit) from=600n to=900n
-meas tran tbench avg v(tsense) from=600n to=900n
-meas tran vcmref avg v(vcms) from=600n to=900n
+meas tran iavg avg i(vdd) from=900n to=1200n
+meas tran itest avg i(vit) from=900n to=1200n
+meas tran tbench avg v(tsense) from=900n to=1200n
+meas tran vcmref avg v(vcms) from=900n to=1200n
 
 * stage differentials at the end of sampling, lowest top plate in hold
 let d1 = v(xdut.xota.n1a) - v(xdut.xota.n1b)
 let d2 = v(xdut.xota.n2a) - v(xdut.xota.n2b)
-meas tran n1diff find d1 at=847.8n
-meas tran n2diff find d2 at=847.8n
-meas tran topmin_p min v(xdut.topp) from=650n to=898n
-meas tran topmin_n min v(xdut.topn) from=650n to=898n
+meas tran n1diff find d1 at=1147.8n
+meas tran n2diff find d2 at=1147.8n
+meas tran topmin_p min v(xdut.topp) from=950n to=1198n
+meas tran topmin_n min v(xdut.topn) from=950n to=1198n
 
 * largest slope of each output in hold
 let slope_p = abs(deriv(v(voutp)))
 let slope_n = abs(deriv(v(voutn)))
-meas tran srp max slope_p from=751n to=798n
-meas tran srn max slope_n from=751n to=798n
+meas tran srp max slope_p from=1051n to=1098n
+meas tran srn max slope_n from=1051n to=1098n
 
 * errors against the ideal unity-gain value, zero-input output removed
 let eplus = (vdplus - viplus) - (vdzero - vizero)
