@@ -1,6 +1,6 @@
 .ports vdd vss outp:in outn:in vcmfb:out vcm:in ib_cmfb:in p1:in p1b:in p2:in p2b:in
 * Sink-gate reference
-Mref ib_cmfb ib_cmfb vss vss nmos w=0.93u l=1u ng=1 ; 10 uA here matches the 143 uA that each third stage draws at the 0.6 V output common mode
+Mref ib_cmfb ib_cmfb vss vss nmos w=1.66u l=2u ng=1 ; 10 uA here matches the 143 uA that each third stage draws at the 0.6 V output common mode, large for matching
 Cw1 ib_cmfb vss cwire C=5f ; estimated wire load
 * Sense capacitors
 Ccp outp vcmfb cmim w=11.5u l=11.5u ; 200 fF, with the sink gates gives 0.78 of the output common mode on vcmfb

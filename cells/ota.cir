@@ -11,6 +11,8 @@ Mt2 vs2 vbt vss vss nmos w=75u l=0.5u ng=15 ; 300 uA second-stage tail, Vdsat ne
 Cw9 vbt vss cwire C=10f ; estimated wire load
 Cw1 vbn vss cwire C=10f ; estimated wire load
 Cw2 ib_ota1 vss cwire C=10f ; estimated wire load
+Cw10 inp vss cwire C=15f ; estimated wiring of the top plate to the pair
+Cw11 inn vss cwire C=15f ; estimated wiring of the top plate to the pair
 * First stage
 M1a n1a inp vs1 vs1 pmos w=48u l=0.3u ng=8 ; gm/Id near 12 at 75 uA, short so its gate adds only 150 fF to the top plate
 M1b n1b inn vs1 vs1 pmos w=48u l=0.3u ng=8 ; matched pair, body on the source for tail headroom

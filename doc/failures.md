@@ -43,6 +43,11 @@ schematic, in the run named beside them.
      12 degrees at tt (0.040% and 0.073% at tt) and did not help ss_cold.
   6. A DFC pair with source degeneration and twice the current, for a wider linear range, gave
      209 uV of noise and still rang at ss_cold.
+  7. The cross-coupled DFC load was replaced by 80% current sources with a 10 kOhm resistive
+     common-mode sense, so that it can't latch. ss_cold overshot to 0.78 V differential, and the
+     DFC corner, now inside the band, left a slow doublet of 0.11% at tt.
+  The mismatch misses at tt (2 of 10 samples) look like the same mechanism: the two samples that
+  miss are those with the lowest output common mode and the lowest top plate.
   The row stays open with its best figure. The estimate that follows is that the
   sinks must carry about 1.3 times (C_L + Cm1) Itail/(2 Cm1), some 250 uA per side, for the third
   stage to stay out of saturation, which the noise and current budgets don't allow as sized.
@@ -56,9 +61,11 @@ schematic, in the run named beside them.
 - **Output common mode 29 mV low.** The sink-gate reference was sized as 1/15 of a sink for
   150 uA, while the third stage draws 143 uA and its sinks sit at a higher Vds than the diode. The
   reference width was set from the measured current, and vocm_err_mv is 7.7 mV at tt.
+- **Output common mode spread under mismatch.** The 0.93 um by 1 um sink-gate reference gave a
+  10 mV sigma of the output common mode. It is now 1.66 um by 2 um, retuned to 0.3 mV at tt.
 - **Output common mode still moving after the pre-roll.** With a refresh capacitor of a third of
   the sense capacitor, vocm moved 1.07 mV between the last two holds of a three-period pre-roll.
-  The refresh capacitor is now 150 fF against 200 fF and the pre-roll six periods.
+  The refresh capacitor is now 150 fF against 200 fF and the pre-roll nine periods.
 
 ## Benches
 
