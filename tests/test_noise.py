@@ -20,7 +20,7 @@ def good_text():
 
 
 def raw_lines():
-    return (CASES / "noise_devices.raw").read_text().splitlines()
+    return (CASES / "noise_devices_raw.txt").read_text().splitlines()
 
 
 def run_post(folder, temp=None):
@@ -143,7 +143,7 @@ def test_bad_value_raises(field, value):
 
 
 def test_breakdown_adds_sources_only():
-    variables = noise.read_raw(CASES / "noise_devices.raw")
+    variables = noise.read_raw(CASES / "noise_devices_raw.txt")
     total, groups = noise.breakdown(variables)
     assert total == 2.56e-8
     # the device entries (5.6 V^2 and so on) are ignored, the two flicker entries are added
@@ -160,7 +160,7 @@ def test_breakdown_adds_sources_only():
 
 
 def test_device_sources():
-    _, table = noise.contributions(noise.read_raw(CASES / "noise_devices.raw"))
+    _, table = noise.contributions(noise.read_raw(CASES / "noise_devices_raw.txt"))
     first = table["n.xdut.xota.xm1a.nsg13_lv_pmos"]
     assert first == pytest.approx({"flicker": 1e-9, "idid": 4.19e-9, "igig": 1e-9})
     assert table["rvcm"] == pytest.approx({"thermal": 8e-12, "1overf": 0.0})
@@ -201,7 +201,7 @@ def test_breakdown_that_misses_the_total_raises():
 
 def test_cut_rawfile_raises():
     with pytest.raises(noise.NoiseError, match="values"):
-        noise.read_raw(CASES / "noise_devices_cut.raw")
+        noise.read_raw(CASES / "noise_devices_cut_raw.txt")
 
 
 def test_missing_rawfile_raises(tmp_path):
@@ -232,7 +232,7 @@ def test_rawfile_without_total_raises():
         noise.breakdown(noise.parse_raw("\n".join(lines)))
 
 
-def copy_cases(folder, measurements="noise_good.dat", devices="noise_devices.raw"):
+def copy_cases(folder, measurements="noise_good.dat", devices="noise_devices_raw.txt"):
     if measurements:
         shutil.copy(CASES / measurements, folder / "noise.dat")
     if devices:
@@ -252,12 +252,12 @@ def test_post_prints_figures(tmp_path):
 
 
 @pytest.mark.parametrize("measurements, devices, temp", [
-    (None, "noise_devices.raw", "26.85"),
-    ("noise_garbled.dat", "noise_devices.raw", "26.85"),
-    ("noise_incomplete.dat", "noise_devices.raw", "26.85"),
+    (None, "noise_devices_raw.txt", "26.85"),
+    ("noise_garbled.dat", "noise_devices_raw.txt", "26.85"),
+    ("noise_incomplete.dat", "noise_devices_raw.txt", "26.85"),
     ("noise_good.dat", None, "26.85"),
-    ("noise_good.dat", "noise_devices_cut.raw", "26.85"),
-    ("noise_good.dat", "noise_devices.raw", "85"),
+    ("noise_good.dat", "noise_devices_cut_raw.txt", "26.85"),
+    ("noise_good.dat", "noise_devices_raw.txt", "85"),
 ])
 def test_post_fails_without_figures(tmp_path, measurements, devices, temp):
     copy_cases(tmp_path, measurements, devices)

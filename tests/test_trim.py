@@ -28,7 +28,7 @@ def test_error_figure_known_values():
 
 
 def test_known_answer_from_bench_output():
-    readings = trim.parse_readings((CASES / "trim_good.log").read_text())
+    readings = trim.parse_readings((CASES / "trim_good.txt").read_text())
     assert len(readings) == 16
     code = trim.pick_code(readings)
     assert code == 8
@@ -58,7 +58,7 @@ def test_tie_goes_to_lower_code():
 
 
 def test_missing_reading_raises():
-    readings = trim.parse_readings((CASES / "trim_missing.log").read_text())
+    readings = trim.parse_readings((CASES / "trim_missing.txt").read_text())
     with pytest.raises(trim.TrimError, match="codes \\[12\\]"):
         trim.pick_code(readings)
     with pytest.raises(trim.TrimError):
@@ -69,7 +69,7 @@ def test_missing_reading_raises():
 
 def test_garbled_line_raises():
     with pytest.raises(trim.TrimError, match="garbled"):
-        trim.parse_readings((CASES / "trim_garbled.log").read_text())
+        trim.parse_readings((CASES / "trim_garbled.txt").read_text())
     with pytest.raises(trim.TrimError):
         trim.parse_readings("i_code4_ua = 4.5 uA\n")
 

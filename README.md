@@ -34,23 +34,24 @@ kT/C, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| settling error, full-scale step, end of hold | at most 0.05% | 0.0024% | no figure at ss_cold | met at tt, open at ss_cold |
-| settling error with mismatch, 10 samples at tt | at most 0.05% | | 0.219% | open, 2 of 10 samples miss |
-| loop phase margin in hold | at least 50 deg | 63.1 deg | 56.3 deg at ss_cold | met |
-| common-mode loop phase margin | at least 45 deg | 97.0 deg | 83.7 deg at ss_cold | met |
-| OTA DC gain at 0.25 V swing | at least 75 dB | 78.8 dB | 71.9 dB at ss_hot | open |
-| input-referred noise | at most 200 uV | 189 uV | (tt only) | met |
-| supply current | at most 1.6 mA (stretch 1.2 mA) | 0.977 mA | (tt only) | met |
-| output common mode error | at most 30 mV | 11.3 mV | no figure at ss_cold | open |
+| settling error, full-scale step, end of hold | at most 0.05% | 0.0033% | no figure at ss_cold; 0.0055% at ss_hot | met at tt, open at ss_cold |
+| settling error with mismatch, 10 samples at tt | at most 0.05% | | 0.229% | open, 2 of 10 samples miss |
+| loop phase margin in hold | at least 50 deg | 63.0 deg | 55.0 deg at ss_cold | met |
+| common-mode loop phase margin | at least 45 deg | 96.8 deg | 82.0 deg at ss_cold | met |
+| OTA DC gain at 0.25 V swing | at least 75 dB | 79.1 dB | 72.4 dB at ss_hot, no figure at ss_cold | open |
+| input-referred noise (kT/C 98.4 uV, OTA 162.2 uV) | at most 200 uV | 189.7 uV | (tt only) | met |
+| supply current | at most 1.6 mA (stretch 1.2 mA) | 0.975 mA | (tt only) | met |
+| output common mode error | at most 30 mV | 0.3 mV | 7.1 mV at ss_hot, no figure at ss_cold | open |
 | transmission-gate resistance | at most 5 kOhm | 476 Ohm | 1319 Ohm at ss_cold | met |
 | bias start-up time | at most 10 us | 1.16 us | 1.51 us at ss_cold | met |
-| bias current after trim | within 5% | -0.03% (code 8) | 1.70% at ff_cold (code 4) | met |
+| bias current after trim | within 5% | -0.03% (code 8) | +1.70% at ff_cold (code 4) | met |
 | bias current at code 8 (printed) | | -0.03% | +21.6% at ff_cold | |
 | bias drift, -40 C to 85 C (printed) | | 47.9% | 49.6% at ss | |
+| bias in the corner benches against its value at temperature (own row) | within 10% | -0.03% | +2.46% at ff_cold | met |
 | model agreement, SFDR, logic, flow | | | | not built yet |
 
-One settle run at tt (nine periods, whole sample-and-hold) takes 15 s of CPU time on this
-machine.
+One settle run at tt (twelve periods of the whole sample-and-hold) takes 16 s of CPU time on
+this machine, and the whole of `make test` about 90 s on 8 cores.
 
 ## Tools
 
