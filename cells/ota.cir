@@ -20,7 +20,7 @@ M1la n1a vbn vss vss nmos w=3.75u l=1u ng=1 ; 75 uA load at low gm/Id to keep it
 M1lb n1b vbn vss vss nmos w=3.75u l=1u ng=1 ; matched load
 M1sa vs1 n1a vsx vss nmos w=16u l=0.5u ng=4 ; common-mode sensor at the density of M2, takes the tail surplus
 M1sb vs1 n1b vsx vss nmos w=16u l=0.5u ng=4 ; its drain on the pair's common source sees no differential signal
-Rsx vsx vss vss rppd w=1u l=10.7u b=0 ; 2.9 kOhm lifts n1 by 0.2 V above the Vgs of M2, the headroom of the second-stage tail, and tracks it over temperature
+Rsx vsx vss vss rppd w=1u l=10.7u b=0 ; 2.9 kOhm lifts n1 above the Vgs of M2 by the second-stage tail's headroom, 0.14 V at tt but only 0.06 V at ss_cold
 Cw3 n1a vss cwire C=15f ; estimated wire load
 Cw4 n1b vss cwire C=15f ; estimated wire load
 * Second stage
@@ -33,9 +33,9 @@ M2xb n2b n2a vdd vdd pmos w=53u l=0.2u ng=10 ; cross-coupled half
 Cw5 n2a vss cwire C=20f ; estimated wire load
 Cw6 n2b vss cwire C=20f ; estimated wire load
 * Third stage
-M3a outn n2a vdd vdd pmos w=106u l=0.2u ng=20 ; twice a load half, 150 uA at gm/Id near 16
+M3a outn n2a vdd vdd pmos w=106u l=0.2u ng=20 ; twice a load half, 143 uA at gm/Id near 16
 M3b outp n2b vdd vdd pmos w=106u l=0.2u ng=20 ; matched driver
-M3sa outn vcmfb vss vss nmos w=12u l=1u ng=4 ; 150 uA sink on the CMFB, long for output resistance
+M3sa outn vcmfb vss vss nmos w=12u l=1u ng=4 ; 143 uA sink on the CMFB, long for output resistance
 M3sb outp vcmfb vss vss nmos w=12u l=1u ng=4 ; matched sink
 Cw7 outp vss cwire C=30f ; estimated wire load
 Cw8 outn vss cwire C=30f ; estimated wire load

@@ -27,15 +27,15 @@ run of this project that covers it. A fix that is not built yet says so.
      - The second-stage noise of a DFCFC OTA goes with gm3/(Gd CL), and the plan's first
        estimate reached 250 to 380 uV against 200 uV.
      - serious
-     - A 1.2 mS damping transconductance, gm3 near 2.5 mS at gm/Id 16, and a 1.15 pF output
-       capacitor on each side.
-     - The noise row at tt. ``make noise`` is not built yet.
+     - A 1.2 mS damping transconductance, gm3 near 2.3 mS at gm/Id 16, a 3 pF Cm1 and a 3.5 pF
+       output capacitor on each side, and a short input pair that keeps Cp near 170 fF.
+     - The noise row at tt (189.7 uV). ``make noise`` is not built yet.
    * - R3
      - The switched-capacitor CMFB removes only part of its error each hold, so a floating
        start leaves the output common mode far from 0.6 V.
      - serious
      - The settle bench starts in sampling with vcmfb, outputs and top plates set by ``.ic``,
-       runs six periods of pre-roll, and the refresh capacitor is 0.43 of the sense capacitor.
+       runs nine periods of pre-roll, and the refresh capacitor is 0.43 of the sense capacitor.
      - The settle bench prints no figure if vocm moves more than 1 mV between its last two
        holds (``vocm_move_mv``). The 0.2 V shift of the vcmfb start value has not been run.
    * - R4
@@ -89,7 +89,7 @@ run of this project that covers it. A fix that is not built yet says so.
    * - R12
      - The CPU budget counted 14 transients instead of about 46.
      - minor
-     - One settle run is timed first: 12 s of CPU at tt.
+     - One settle run is timed first: 16 s of CPU at tt.
      - CI prints its own elapsed time.
    * - R13
      - The step from code 7 to code 8 is one LSB plus two bypass-switch resistances.

@@ -27,9 +27,7 @@ at every corner or drawn. What is still open is listed in signoff/pending, which
 
 Every figure below is from the schematic (xschem leaves netlisted with estimated wire loads),
 simulated with ngspice 45 by `signoff run signoff/comdaf.toml` on the commit that carries this
-table. The loop figures come from `signoff sim signoff/comdaf.toml loop --corner CORNER
---samples 0` on the same circuit. None is from an extracted layout, because the core is not drawn
-yet. The noise is an estimate from `.noise` in the frozen hold configuration plus the sampled
+table. None is from an extracted layout, because the core is not drawn yet. The noise is an estimate from `.noise` in the frozen hold configuration plus the sampled
 kT/C, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | Worst corner | Status |
