@@ -8,8 +8,14 @@ schematic, in the run named beside them.
 - **Low phase margin and a 5 dB gain margin.** The first sizing gave 38 degrees at tt in a
   scratch loop-gain run. Raising the damping transconductance made it worse, because the
   feedforward path through Cm1 adds a right-half-plane zero near 500 MHz. A 690 Ohm rppd in
-  series with each Cm1 moved the zero, and gm4 was then raised to 1.2 mS. The loop bench gives
-  65 degrees and 9.2 dB at tt.
+  series with each Cm1 moved the zero, and gm4 was then raised to 1.2 mS. With the 1.5 pF Cm1 of
+  that time the loop bench gave 65 degrees and 9.2 dB at tt.
+- **Noise 267 uV at tt.** The first full sizing (1.5 pF Cm1, 1.15 pF output capacitors, a
+  0.5 um input pair) gave 267 uV in the noise bench, with the OTA at 247 uV and Cp at 232 fF.
+  Most of the noise lay near 160 MHz, above the loop's unity-gain frequency. Cm1 went to 3 pF
+  (470 Ohm nulling resistors), the output capacitors to 3.5 pF and the input pair to 0.3 um, which
+  gives 189.7 uV, 63 degrees and 13.6 dB at tt in the latest sign-off run. The price is a slower
+  slew, which the ss_cold entry below runs into.
 - **Second-stage tail in triode.** With the first-stage outputs at 0.53 V the tail of the
   source-coupled second stage had 0.14 V across it and carried 200 uA of its 250 uA. The tail and
   the second-stage pair were widened, and the first-stage common mode was raised.
@@ -21,8 +27,8 @@ schematic, in the run named beside them.
   at ss_cold it falls to about half of its tt value. This is not solved (see the settling entry).
 - **Full-scale steps ring at ss_cold.** At ss_cold a full-scale step overshoots to about 0.7 V
   differential and rings for the whole hold, so the settle bench prints no figure (its output
-  common mode moves by 3 to 17 mV between holds), while a 0.1 V step settles to 0.008% and the
-  small-signal loop has 56 degrees. During the slew the falling output is held to its sink
+  common mode moves by 3 to 17 mV between holds), while a 0.1 V differential step settles to 0.008% and the
+  small-signal loop has 55 degrees. During the slew the falling output is held to its sink
   current, the second-stage output of that side runs to the rail, the DFC output is pulled to
   ground, and after the overshoot both output devices leave saturation at 1.08 V. Three attempts
   are recorded, each run at tt, ss_hot, ss_cold and ff_cold on a copy of the tree (settle bench,
@@ -35,7 +41,7 @@ schematic, in the run named beside them.
   3. The cross-coupled DFC load was replaced by a strong-inversion diode with a 2 pF Cm2, so that
      it can't latch. The damping fell (53 degrees at tt, 0.106% at tt) and ss_cold ended at
      0.35 V differential.
-  Three more were run at tt and ss_cold after those, and none was kept either:
+  Four more were run at the four corners after those, and none was kept either:
   4. A third stage twice as strong (286 uA per side) settles at every corner (0.044% at ss_cold,
      0.020% at tt), but the second-stage noise grows with gm3 and the noise row goes to 229 uV.
      With gm4 doubled as well the noise is 201 uV and ss_cold rings again.
