@@ -37,7 +37,8 @@ run of this project that covers it. A fix that is not built yet says so.
      - The settle bench starts in sampling with vcmfb, outputs and top plates set by ``.ic``,
        runs nine periods of pre-roll, and the refresh capacitor is 0.43 of the sense capacitor.
      - The settle bench prints no figure if vocm moves more than 1 mV between its last two
-       holds (``vocm_move_mv``). The 0.2 V shift of the vcmfb start value has not been run.
+       holds (``vocm_move_mv``). Starting vcmfb 0.2 V lower or higher moved err_pct by at most
+       0.0001% and vocm by 0.8 mV at tt (settle bench, ``--samples 0``, run once outside CI).
    * - R4
      - The supply-ramp start-up passes with no start-up device.
      - serious
