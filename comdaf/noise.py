@@ -95,11 +95,15 @@ def parse_measurements(text):
     return measured
 
 
-def read_measurements(path):
+def read_text(path):
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"{path} is missing")
-    return parse_measurements(path.read_text())
+    return path.read_text()
+
+
+def read_measurements(path):
+    return parse_measurements(read_text(path))
 
 
 def figures(measured):
@@ -158,10 +162,7 @@ def parse_raw(text):
 
 
 def read_raw(path):
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path} is missing")
-    return parse_raw(path.read_text())
+    return parse_raw(read_text(path))
 
 
 def contributions(variables):
