@@ -1,6 +1,5 @@
 """Bias trim bench."""
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -93,15 +92,6 @@ def simulate(path):
     return readings, final
 
 
-def table_code(process, vdd):
-    """The code that the other benches use at this process and supply."""
-    params = dict(re.findall(r"^\.param (code_\w+)=(\d+)$", TABLE.read_text(), re.M))
-    by_supply = "ss" if vdd < 1.14 else "ff" if vdd > 1.26 else "tt"
-    if by_supply != process or f"code_{process}" not in params:
-        raise trim.TrimError(f"{TABLE.name} has no code for {process} at {vdd} V")
-    return int(params[f"code_{process}"])
-
-
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     say(f"corner {corner}, vdd {os.environ.get('SIGNOFF_VDD')} V, "
@@ -123,7 +113,7 @@ def main():
         say(f"code {code} at {temp} C: {drift[temp]:.4f} uA")
 
     # the other benches must use the code picked here
-    committed = table_code(os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]))
+    committed = trim.table_code(TABLE.read_text(), os.environ["SIGNOFF_PROCESS"], os.environ["SIGNOFF_SKEW"])
     if committed != code:
         raise trim.TrimError(f"{TABLE.name} holds code {committed} for this corner, the trim "
                              f"picks {code}: run tools/trimcodes.py")

@@ -93,3 +93,52 @@ def test_bad_code_raises(code):
     readings = sweep()[1:] + [(code, 5.0)]
     with pytest.raises(trim.TrimError):
         trim.pick_code(readings)
+
+
+def table(**codes):
+    return trim.table_text({"tt": 8, "ss": 12, "ff": 4} | codes)
+
+
+def test_table_picks_code_by_skew():
+    text = table()
+    assert trim.table_code(text, "tt", "0") == 8
+    assert trim.table_code(text, "ss", "-1") == 12
+    assert trim.table_code(text, "ff", "1") == 4
+    assert trim.table_code(table(ss=3, ff=14), "ss", -1) == 3
+    assert trim.table_code(table(ss=14, ff=3), "ff", 1) == 3
+
+
+def test_committed_table_selects_by_skew():
+    text = (Path(__file__).resolve().parent.parent / "spice" / "trim_codes.spice").read_text()
+    assert trim.RULE in text.splitlines()
+    assert "vdd <" not in text and "vdd >" not in text
+
+
+@pytest.mark.parametrize("process, skew", [("tt", "-1"), ("ss", "1"), ("ss", "0"), ("ff", "-1"),
+                                           ("sf", "0"), ("tt", "slow"), ("tt", None)])
+def test_table_rejects_a_skew_of_another_process(process, skew):
+    with pytest.raises(trim.TrimError):
+        trim.table_code(table(), process, skew)
+
+
+def test_table_with_the_supply_rule_is_stale():
+    text = table().replace(trim.RULE, ".param trim_code={vdd < 1.14 ? code_ss : (vdd > 1.26 ? code_ff : code_tt)}")
+    with pytest.raises(trim.TrimError, match="skew"):
+        trim.table_code(text, "ss", "-1")
+
+
+def test_table_missing_or_doubled_code_raises():
+    text = table()
+    with pytest.raises(trim.TrimError, match="no code"):
+        trim.table_code(text.replace(".param code_ff=4\n", ""), "ff", "1")
+    with pytest.raises(trim.TrimError, match="twice"):
+        trim.table_code(text + ".param code_tt=9\n", "tt", "0")
+    with pytest.raises(trim.TrimError):
+        trim.table_code("", "tt", "0")
+
+
+@pytest.mark.parametrize("codes", [{"tt": 8, "ss": 12}, {"tt": 8, "ss": 12, "ff": 16},
+                                   {"tt": 8, "ss": -1, "ff": 4}, {"tt": "8", "ss": 12, "ff": 4}])
+def test_table_writer_rejects_bad_codes(codes):
+    with pytest.raises(trim.TrimError):
+        trim.table_text(codes)

@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 """Trim code table writer.
 
-Runs the trim bench at one corner of each process and supply and types out
-spice/trim_codes.spice, which every other bench includes.
+Runs the trim bench at one corner of each process and writes spice/trim_codes.spice, which
+every other bench includes and which selects its code by the corner's skew.
 """
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from comdaf import trim  # noqa: E402
 
 CORNERS = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold"}
 CONFIG = "signoff/comdaf.toml"
@@ -26,11 +30,7 @@ def picked(corner):
 
 def main():
     codes = {process: picked(corner) for process, corner in CORNERS.items()}
-    lines = TABLE.read_text().splitlines()
-    for process, code in codes.items():
-        lines = [re.sub(rf"^\.param code_{process}=\d+$", f".param code_{process}={code}", line)
-                 for line in lines]
-    TABLE.write_text("\n".join(lines) + "\n")
+    TABLE.write_text(trim.table_text(codes))
     print(f"trimcodes: wrote {TABLE}: {codes}")
 
 
