@@ -1,12 +1,6 @@
 * clkbuf delays, skew and supply current
 
-* phases through 100 Ohm, 200 ps edges, starting in sampling
-vphi1 phi1_source 0 pulse({vdd} 0 48n 200p 200p 51.8n 100n)
-rphi1 phi1_source phi1 100
-vphi1a phi1a_source 0 pulse({vdd} 0 47n 200p 200p 52.8n 100n)
-rphi1a phi1a_source phi1a 100
-vphi2 phi2_source 0 pulse(0 {vdd} 50n 200p 200p 47.8n 100n)
-rphi2 phi2_source phi2 100
+.include $ROOT/benches/phases.inc
 
 * buffer under test on its own supply
 vdd vdd 0 {vdd}
@@ -43,7 +37,7 @@ ccmfb_p2 p2 0 30f
 ccmfb_p2b p2b 0 30f
 
 .control
-save phi1 phi1a phi2 p1 p1b p1a p2 p2b vdd i(vdd)
+save phi1 phi1a phi2 ph1s ph1as ph2s p1 p1b p1a p2 p2b vdd i(vdd)
 tran 10p 210n
 
 * set the thresholds from the supply
@@ -56,7 +50,7 @@ set low = "$&low"
 set high = "$&high"
 
 * clear every measure, since a failed one keeps its old value
-set measured = ( sampling_p1 sampling_p1b sampling_p1a sampling_p2 sampling_p2b hold_p1 hold_p1b hold_p1a hold_p2 hold_p2b phi1_rise p1_rise p1b_fall p1_rise_start p1_rise_end p1b_fall_start p1b_fall_end phi1a_rise p1a_rise p1a_rise_start p1a_rise_end phi1a_fall p1a_fall p1a_fall_start p1a_fall_end phi1_fall p1_fall p1b_rise p1_fall_start p1_fall_end p1b_rise_start p1b_rise_end phi2_rise p2_rise p2b_fall p2_rise_start p2_rise_end p2b_fall_start p2b_fall_end phi2_fall p2_fall p2b_rise p2_fall_start p2_fall_end p2b_rise_start p2b_rise_end p1_next_on p1b_next_on )
+set measured = ( sampling_p1 sampling_p1b sampling_p1a sampling_p2 sampling_p2b hold_p1 hold_p1b hold_p1a hold_p2 hold_p2b phi1_rise p1_rise p1b_fall p1_rise_start p1_rise_end p1b_fall_start p1b_fall_end phi1a_rise p1a_rise p1a_rise_start p1a_rise_end phi1a_fall p1a_fall p1a_fall_start p1a_fall_end phi1_fall p1_fall p1b_rise p1_fall_start p1_fall_end p1b_rise_start p1b_rise_end phi2_rise p2_rise p2b_fall p2_rise_start p2_rise_end p2b_fall_start p2b_fall_end phi2_fall p2_fall p2b_rise p2_fall_start p2_fall_end p2b_rise_start p2b_rise_end p1_next_on p1b_next_on source1_fall source1a_fall source2_rise source2_fall source1_rise source1a_rise )
 foreach name $measured
   let $name = -1
 end
@@ -129,11 +123,19 @@ meas tran p2b_rise_end when v(p2b)=$high rise=1 td=190n
 meas tran p1_next_on when v(p1)=$low rise=1 td=190n
 meas tran p1b_next_on when v(p1b)=$high fall=1 td=190n
 
+* phase sources at their 50% points
+meas tran source1a_fall when v(ph1as)=$half fall=1 td=140n
+meas tran source1_fall when v(ph1s)=$half fall=1 td=140n
+meas tran source2_rise when v(ph2s)=$half rise=1 td=140n
+meas tran source2_fall when v(ph2s)=$half fall=1 td=190n
+meas tran source1_rise when v(ph1s)=$half rise=1 td=190n
+meas tran source1a_rise when v(ph1as)=$half rise=1 td=190n
+
 * supply current over one period
 meas tran idd_average avg i(vdd) from=100n to=200n
 
 * check that every crossing was found
-set crossings = ( phi1_rise p1_rise p1b_fall p1_rise_start p1_rise_end p1b_fall_start p1b_fall_end phi1a_rise p1a_rise p1a_rise_start p1a_rise_end phi1a_fall p1a_fall p1a_fall_start p1a_fall_end phi1_fall p1_fall p1b_rise p1_fall_start p1_fall_end p1b_rise_start p1b_rise_end phi2_rise p2_rise p2b_fall p2_rise_start p2_rise_end p2b_fall_start p2b_fall_end phi2_fall p2_fall p2b_rise p2_fall_start p2_fall_end p2b_rise_start p2b_rise_end p1_next_on p1b_next_on )
+set crossings = ( phi1_rise p1_rise p1b_fall p1_rise_start p1_rise_end p1b_fall_start p1b_fall_end phi1a_rise p1a_rise p1a_rise_start p1a_rise_end phi1a_fall p1a_fall p1a_fall_start p1a_fall_end phi1_fall p1_fall p1b_rise p1_fall_start p1_fall_end p1b_rise_start p1b_rise_end phi2_rise p2_rise p2b_fall p2_rise_start p2_rise_end p2b_fall_start p2b_fall_end phi2_fall p2_fall p2b_rise p2_fall_start p2_fall_end p2b_rise_start p2b_rise_end p1_next_on p1b_next_on source1_fall source1a_fall source2_rise source2_fall source1_rise source1a_rise )
 foreach name $crossings
   if $name < 90n
     let trusted = 0
@@ -157,6 +159,7 @@ let p1a_lead = p1_fall - p1a_fall
 let sample_to_hold = min(p2_rise_start, p2b_fall_start) - max(p1_fall_end, p1b_rise_end)
 let hold_to_sample = min(p1_next_on, p1b_next_on) - max(p2_fall_end, p2b_rise_end)
 let nonoverlap = min(sample_to_hold, hold_to_sample)
+let source_gap = min(min(source2_rise - source1_fall, source2_rise - source1a_fall), min(source1_rise - source2_fall, source1a_rise - source2_fall))
 let idd = -idd_average
 
 * sanity of the measured times
@@ -195,6 +198,8 @@ if trusted
   echo "p1a_lead_ns = $&scaled"
   let scaled = 1e9*nonoverlap
   echo "nonoverlap_ns = $&scaled"
+  let scaled = 1e9*source_gap
+  echo "source_gap_ns = $&scaled"
   let scaled = 1e6*idd
   echo "idd_ua = $&scaled"
 else

@@ -5,7 +5,7 @@
 .option rshunt=1e12
 .include $ROOT/spice/trim_codes.spice
 
-* supply and the trim code of this process and supply
+* supply and the trim code of this process
 vdd vdd 0 {vdd}
 vt0 trim0 0 {trim_b0}
 vt1 trim1 0 {trim_b1}
@@ -13,13 +13,8 @@ vt2 trim2 0 {trim_b2}
 vt3 trim3 0 {trim_b3}
 vit itest 0 0.6
 
-* phases through 100 Ohm; a deck sets them to their hold levels by alter after its transient
-vph1 ph1s 0 pulse({vdd} 0 47.9n 0.2n 0.2n 51.6n 100n)
-vph1a ph1as 0 pulse({vdd} 0 46.9n 0.2n 0.2n 52.6n 100n)
-vph2 ph2s 0 pulse(0 {vdd} 49.9n 0.2n 0.2n 47.8n 100n)
-rph1 ph1s phi1 100
-rph1a ph1as phi1a 100
-rph2 ph2s phi2 100
+* phases, which a deck sets to their hold levels by alter after its transient
+.include $ROOT/benches/phases.inc
 
 * references through 50 Ohm
 vvcm vcms 0 {vcm}
@@ -27,9 +22,10 @@ vvct vcts 0 {vcm_top}
 rvcm vcms vcm 50
 rvct vcts vcm_top 50
 
-* inputs through 50 Ohm, level set by hold_step in the deck (+0.25 V gives +FS)
-vinps vinps 0 pwl(0 {vcm} 560n {vcm} 560.2n {vcm+hold_step})
-vinns vinns 0 pwl(0 {vcm} 560n {vcm} 560.2n {vcm-hold_step})
+* inputs through 50 Ohm: six periods of pre-roll, then holds of zero, +FS and -FS that end at
+* 697.8 ns, 797.8 ns and 897.8 ns
+vinps vinps 0 pwl(0 {vcm} 660n {vcm} 660.2n {vcm+0.25} 760n {vcm+0.25} 760.2n {vcm-0.25})
+vinns vinns 0 pwl(0 {vcm} 660n {vcm} 660.2n {vcm-0.25} 760n {vcm-0.25} 760.2n {vcm+0.25})
 rinp vinps vinp 50
 rinn vinns vinn 50
 

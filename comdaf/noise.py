@@ -17,9 +17,9 @@ GROUPS = (
     ("second stage", r"^[a-z]\.xdut\.xota\.x(m2|mt2\.)"),
     ("DFC block", r"^[a-z]\.xdut\.xota\.xm4"),
     ("third stage and CMFB", r"^[a-z]\.xdut\.(xota\.xm3|xcmfb\.)"),
-    ("switches", r"^[a-z]\.xdut\.(xflip|xinp\.|xinn\.|xtop|xrst\.|xota\.xmr)"),
-    ("bias", r"^[a-z]\.xdut\.(xbias\.|xota\.xmb)"),
-    ("clock buffers", r"^[a-z]\.xdut\.xclk\."),
+    ("switches", r"^[a-z]\.xdut\.(xring\.(xflip|xinp\.|xinn\.|xtop|xrst\.)|xota\.xmr)"),
+    ("bias", r"^[a-z]\.xdut\.(xring\.xbias\.|xota\.xmb)"),
+    ("clock buffers", r"^[a-z]\.xdut\.xring\.xclk\."),
     ("other OTA devices", r"^[a-z]\.xdut\.xota\."),
 )
 OTHER = "bench and other"
