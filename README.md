@@ -48,8 +48,8 @@ kT/C, since ngspice has no periodic noise analysis.
 | bias in the corner benches against its value at temperature (own row) | within 10% | -0.03% | +2.46% at ff_cold | met |
 | model agreement, SFDR, logic, flow | | | | not built yet |
 
-One settle run at tt (twelve periods of the whole sample-and-hold) takes 16 s of CPU time on
-this machine, and the whole of `make test` about 90 s on 8 cores.
+One settle run at tt (fifteen periods of the whole sample-and-hold) takes 25 s of CPU time on
+this machine, and one loop run, the longest bench, about 65 s.
 
 ## Tools
 
@@ -95,12 +95,15 @@ corners, ff runs ff_cold).
 | tgate, topswitch | cells/tgate.cir, cells/topswitch.cir | CMOS transmission gate, NMOS top-plate switch |
 | sampcaps | cells/sampcaps.cir | the two 1 pF cap_cmim |
 | clkbuf | cells/clkbuf.cir | inverter chains for true and complement of each phase |
-| sh | spice/sh.spice | the top level (hand-written) |
+| ring | spice/ring.spice | clock buffers, bias, input and flip gates, top-plate switches, sampling capacitors, output reset (hand-written) |
+| sh | spice/sh.spice | the top level, ring with ota and cmfb (hand-written) |
 
 Each leaf is written as a device list with the reason for each size (cells/NAME.cir), and
 tools/mksch.py types out the xschem schematic and symbol from it. spice/trim_codes.spice holds
-the trim code that the trim bench picks at 27 C for each process and supply, and every corner
-bench uses it. The trim bench fails when the table is stale.
+the trim code that the trim bench picks at 27 C for each process, and every corner bench uses
+the code of its corner's process, selected by the corner's skew (-1 slow, 0 typical, 1 fast)
+whatever the supply. tools/trimcodes.py writes the table, and the trim bench fails when the
+table is stale.
 
 The second stage is source-coupled, so the crossed Cm1, which is positive feedback for common-mode
 signals, has almost no loop gain around stages 2 and 3 with vcmfb held. The first-stage outputs
@@ -114,16 +117,40 @@ doc/failures.md keeps each design failure met so far, with its cause and fix.
 
 | Bench | Deck | Figures |
 |---|---|---|
-| settle | benches/settle.sp | err_pct, idd_ma, vocm_err_mv, offset_mv, stage differentials, lowest top plate, output slopes |
-| loop | benches/loop.sp | pm_deg, gm_db, ugf_mhz, cm_pm_deg (only after a held-vcmfb kick decays) |
-| gain | benches/gain.sp | gain_db at +FS and -FS, third-stage and tail headroom |
-| noise | benches/noise.sp, benches/noise_post.py | in_uvrms, ota_uvrms, ktc_uvrms, beta, cp_ff |
+| settle | benches/settle.sp | err_pct, idd_ma, vocm_err_mv, offset_mv, memory_pct, preroll_diff_pct, preroll_cm_mv, bias_dev_pct, stage differentials, extremes of the inner nodes in hold, lowest top plate, output slopes |
+| loop | benches/loop.sp | pm_deg, gm_db, ugf_mhz, cm_pm_deg (worst of three holds) and each hold's own, kick_decay_pct, op_in_mv, op_out_mv, op_tail_pct |
+| gain | benches/gain.sp | gain_db (worst sign), gain at each sign, headroom of the two tails and the third stage at each sign, swing_err_mv |
+| noise | benches/noise.sp, benches/noise_post.py | in_uvrms, ota_uvrms, ktc_uvrms, beta, cp_ff, op_in_mv, op_out_mv, op_tail_pct |
 | tgate | benches/tgate.sp | ron_max_ohm, ron_flip_ohm |
 | startup | benches/startup.sp | t_us, the worse of a supply ramp and a release from the zero-current state |
 | trim | benches/trim.py | err_pct, code, untrimmed_pct, drift_pct, every code's current |
-| clkbuf | benches/clkbuf.sp | delays, skews and edges of the phase buffers (no row) |
+| clkbuf | benches/clkbuf.sp | delays, skews and edges of the phase buffers, their non-overlap and that of the phase sources (no row) |
 
-The loop, gain and noise benches take their hold-phase operating point from a transient to the
-end of a hold, with DC holders across each sampling and CMFB sense capacitor
-(benches/hold_sources.inc), and print no figure if that operating point moves away from the
-transient.
+Every bench prints what it measured at every corner, however bad. Where a bench checks its own
+operating point or pre-roll, the check is a figure with a row of its own in signoff/comdaf.toml,
+so a failed check shows as a failed row beside the figure that it qualifies.
+
+The phase sources of every deck are in benches/phases.inc. Each period is 100 ns and starts in
+sampling, and the 50% points of the sources are 2 ns apart on both sides of the hold phase.
+
+| Phase | High (ns) |
+|---|---|
+| phi1 (sampling) | 0 to 48 |
+| phi1a (advanced sampling) | 0 to 47 |
+| phi2 (hold) | 50 to 98 |
+
+The settle bench runs ten periods of pre-roll and then holds of zero, zero, -FS, +FS and zero,
+and reads each at 97.8 ns. The error of each full-scale hold is taken against the second zero
+hold. The first zero hold is the pre-roll check, and the zero hold after +FS shows how much a
+hold remembers of the one before it.
+
+The loop and noise benches take their hold-phase operating point from a transient to the end of
+a hold, with DC holders across each sampling and CMFB sense capacitor
+(benches/hold_sources.inc). The loop bench composes ring, ota and cmfb itself with its loop
+breaks between them, and breaks the loop after a zero, a +FS and a -FS hold. The gain bench
+drives the OTA and CMFB alone, with the bias at the corner's trim code, each output loaded by the
+next stage and by Cs to its top plate. Two bench-only servos through 1e12 H inductors set the
+input differential and the DC level of vcmfb, so that the outputs sit at 0.6 V plus and minus
+0.25 V, and the gain is read at 100 Hz, where both servos are open.
+
+Each deck names the inner nodes and devices that it probes in one block near its top.
