@@ -21,8 +21,9 @@ run of this project that covers it. A fix that is not built yet says so.
      - serious
      - DC holders (1e12 H in series with the transient's capacitor voltage) across each Cs and
        each CMFB sense capacitor, phases set to hold by ``alter``, in benches/hold_sources.inc.
-     - The loop bench prints its operating point beside the transient's and gives no figure
-       past 1 mV at an input, 5 mV at an output or vcmfb, or 5% in the tail current.
+     - The loop and noise benches print how far their held operating point lies from the
+       transient (``op_in_mv``, ``op_out_mv``, ``op_tail_pct``), with rows of their own at 1 mV
+       at an input, 5 mV at an output or vcmfb, and 5% in the tail current.
    * - R2
      - The second-stage noise of a DFCFC OTA goes with gm3/(Gd CL), and the plan's first
        estimate reached 250 to 380 uV against 200 uV.
@@ -35,9 +36,9 @@ run of this project that covers it. A fix that is not built yet says so.
        start leaves the output common mode far from 0.6 V.
      - serious
      - The settle bench starts in sampling with vcmfb, outputs and top plates set by ``.ic``,
-       runs nine periods of pre-roll, and the refresh capacitor is 0.43 of the sense capacitor.
-     - The settle bench prints no figure if vocm moves more than 1 mV between its last two
-       holds (``vocm_move_mv``). Starting vcmfb 0.2 V lower or higher moved err_pct by at most
+       runs ten periods of pre-roll, and the refresh capacitor is 0.43 of the sense capacitor.
+     - The settle bench compares two zero-input holds in a row (``preroll_diff_pct`` and
+       ``preroll_cm_mv``, with rows of their own at 0.005% and 1 mV). Starting vcmfb 0.2 V lower or higher moved err_pct by at most
        0.0001% and vocm by 0.8 mV at tt (settle bench, ``--samples 0``, run once outside CI).
    * - R4
      - The supply-ramp start-up passes with no start-up device.
@@ -49,13 +50,16 @@ run of this project that covers it. A fix that is not built yet says so.
        balanced and a top plate steps below ground.
      - serious
      - CMOS reset gates on the first- and second-stage outputs with half-micron NMOS.
-     - The settle bench prints ``n1_diff_mv``, ``n2_diff_mv`` and ``top_min_v``.
+     - The settle bench prints ``n1_diff_mv``, ``n2_diff_mv``, ``top_min_v`` and the lowest and
+       highest first-stage, second-stage and DFC outputs in hold.
    * - R6
      - At ss_hot the bias raises every Vdsat, and a third-stage PMOS at gm/Id 10 runs out of
        headroom at +FS.
      - serious
      - Third-stage PMOS at gm/Id near 16 at tt.
-     - The gain bench prints Vsd minus Vdsat of the third-stage PMOS and of the tail.
+     - The gain bench drives the OTA and CMFB alone with the outputs held at 0.6 V plus and
+       minus 0.25 V, and prints Vds minus Vdsat of both tails and of every third-stage device at
+       both signs, each with a row of its own.
    * - R7
      - The crossed Cm1 is positive common-mode feedback around stages 2 and 3, and with a low
        common-mode conductance the held-vcmfb plant has right-half-plane poles.
@@ -63,8 +67,9 @@ run of this project that covers it. A fix that is not built yet says so.
      - The second stage is source-coupled with its own tail, so this loop has almost no gain;
        the first- and second-stage outputs still get a common-mode path (tail-surplus sensors on
        the first stage, diode and cross-coupled loads on the second).
-     - The loop bench kicks both outputs with vcmfb held and prints ``cm_pm_deg`` only if the
-       kick decays.
+     - After each of its three holds the loop bench kicks both outputs with vcmfb held, and
+       prints what is left of the kick (``kick_decay_pct``, with a row of its own at 50%) beside
+       ``cm_pm_deg``.
    * - R8
      - The thresholds of a short NMOS and PMOS add up to more than 1.08 V at mid-rail at
        ss_cold.
@@ -116,8 +121,9 @@ run of this project that covers it. A fix that is not built yet says so.
        trimmed part at every hot and cold corner, and choosing a code at each temperature hides
        the slow and cold part.
      - serious
-     - Every corner bench uses the code that trim picks at 27 C for its process and supply
-       (spice/trim_codes.spice, typed out by tools/trimcodes.py), and the settle guard compares
-       the bias with its expected value at the bench temperature.
-     - The trim bench prints ``table_delta``, and a goal holds it at zero; the settle bench
-       prints ``bias_dev_pct``.
+     - Every corner bench uses the code that trim picks at 27 C for its process, selected by
+       the corner's skew (spice/trim_codes.spice, written by tools/trimcodes.py), and the settle
+       bench compares the bias with its expected value at the bench temperature.
+     - The trim bench fails when the table's code for its corner differs from the code that it
+       picks. The settle bench prints ``bias_dev_pct``, held by the row
+       ``bias_at_temperature``.
