@@ -38,11 +38,15 @@ rvcm vcms vcm 50
 xlp voutp 0 cap_cmim w=25.77u l=25.77u
 xln voutn 0 cap_cmim w=25.77u l=25.77u
 xcaps inn botp inp botn sampcaps
+
+* test sources in series with Cs, where the flip gates sit in hold
 vexp voutp botp dc 0 ac 0.5
 vexn voutn botn dc 0 ac -0.5
 
 * DC servo, bench-only: it sets the input differential about the top-plate common mode so that
-* the output differential is v(target), and its 1e12 H inductors leave it open in band
+* the output differential is v(target), and its 1e12 H inductors leave it open in band. Its swing
+* is clamped to 50 mV, because without the clamp the operating point can land on a false
+* solution with both outputs near ground and the inputs tens of volts apart.
 vtarget target 0 dc 0.5
 bservop servop 0 v = {vcm_top} - max(-0.05, min(0.05, 100 * (v(voutp) - v(voutn) - v(target))))
 bservon servon 0 v = {vcm_top} + max(-0.05, min(0.05, 100 * (v(voutp) - v(voutn) - v(target))))
@@ -50,7 +54,8 @@ lservop servop inp 1e12
 lservon servon inn 1e12
 
 * vcmfb holder, bench-only: it sets the DC level of vcmfb, which is tied only to capacitors in
-* hold, so that the output common mode is vcm, and its 1e12 H inductor leaves it open in band
+* hold, so that the output common mode is vcm, and its 1e12 H inductor leaves it open in band.
+* It is clamped to the rails for the same reason as the servo.
 bhold hold 0 v = max(0, min({vdd}, v(ib_cmfb) + 1000 * (0.5 * (v(voutp) + v(voutn)) - v(vcm))))
 lhold hold vcmfb 1e12
 

@@ -52,6 +52,7 @@ alter @vph1a[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vph2[pulse] = [ $&vhigh $&vhigh 0 1n 1n 1 2 ]
 save all @{$tail}[ids]
 
+* break the loop after the zero, +FS and -FS holds, keeping the worst of each figure
 set names = ( zero plus minus )
 set index = 1
 set found_ugf = 0
