@@ -64,6 +64,7 @@ set names = ( plus minus )
 set index = 1
 set swing_worst = 0
 set gain_worst = 1000
+set signs = 0
 foreach target 0.5 -0.5
   set side = $names[$index]
   let index = $index + 1
@@ -113,13 +114,21 @@ foreach target 0.5 -0.5
   let gain_db = db(gain)
   let gain_deg = 180 / pi * cph(gain)
   echo "$side: gain at 100 Hz $&gain_db dB, phase $&gain_deg degrees"
-  echo "gain_{$side}_db = $&gain_db"
-  let gain_worst = min($gain_worst, gain_db)
-  set gain_worst = "$&gain_worst"
+  if real(gain) gt 0
+    echo "gain_{$side}_db = $&gain_db"
+    let gain_worst = min($gain_worst, gain_db)
+    set gain_worst = "$&gain_worst"
+    let signs = $signs + 1
+    set signs = "$&signs"
+  else
+    echo "gain: the amplifier inverts at 100 Hz at $side, no gain at this sign"
+  end
 end
 
 * figures, worst of the two signs
 echo "swing_err_mv = $swing_worst"
-echo "gain_db = $gain_worst"
+if $signs eq 2
+  echo "gain_db = $gain_worst"
+end
 .endc
 .end
