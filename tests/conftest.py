@@ -55,7 +55,7 @@ def run_deck(tmp_path):
             folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
             init += [f"osdi {path}" for path in sorted(folder.glob("*.osdi"))]
         (tmp_path / ".spiceinit").write_text("\n".join(init) + "\n")
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), ROOT=str(ROOT))
         print(f"running {name} on a stand-in circuit", flush=True)
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=environment,
                                 capture_output=True, text=True, timeout=600)
