@@ -71,7 +71,7 @@ schematic, in the run named beside them.
   10 mV sigma of the output common mode. It is now 1.66 um by 2 um, retuned to 0.3 mV at tt.
 - **Output common mode still moving after the pre-roll.** With a refresh capacitor of a third of
   the sense capacitor, vocm moved 1.07 mV between the last two holds of a three-period pre-roll.
-  The refresh capacitor is now 150 fF against 200 fF and the pre-roll nine periods.
+  The refresh capacitor is now 150 fF against 200 fF and the pre-roll ten periods.
 
 ## Benches
 
@@ -83,6 +83,16 @@ schematic, in the run named beside them.
   output to a file named b. The loop bench uses ``gt`` and ``lt``.
 - **Transient values lost after ``op``.** Vectors made with ``let`` belong to the current plot,
   so after ``op`` the transient's values had to be named as ``tran1.name``.
+- **Pre-roll too short at ss_cold.** With eight periods of pre-roll the output common mode still
+  moved 1.22 mV between two zero-input holds at ss_cold (0.10 mV at tt). Ten periods bring it to
+  0.45 mV at ss_cold.
+- **False operating point of the gain servo.** With an unclamped servo and vcmfb holder, ``op``
+  converged to a state with both outputs near ground, the inputs 96 V apart and vcmfb at -60 V.
+  The servo is now clamped to 50 mV about the top-plate level and the holder to the rails, and
+  the deck prints how far the outputs sit from their targets (``swing_err_mv``).
+- **A switch that opens in AC.** ngspice's voltage-controlled switch is open in an AC analysis
+  whatever its state, so the loop bench's stand-in circuit in tests/cases uses a
+  conductance driven by its control voltage instead.
 
 ## Bias
 
