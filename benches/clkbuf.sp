@@ -67,13 +67,13 @@ meas tran hold_p1b find v(p1b) at=170n
 meas tran hold_p1a find v(p1a) at=170n
 meas tran hold_p2 find v(p2) at=170n
 meas tran hold_p2b find v(p2b) at=170n
-let trusted = 1
+let failed_checks = 0
 if sampling_p1 < 0.95*supply | abs(sampling_p1b) > 0.05*supply | sampling_p1a < 0.95*supply | abs(sampling_p2) > 0.05*supply | sampling_p2b < 0.95*supply
-  let trusted = 0
+  let failed_checks = failed_checks + 1
   echo "clkbuf: outputs are off their sampling levels"
 end
 if abs(hold_p1) > 0.05*supply | hold_p1b < 0.95*supply | abs(hold_p1a) > 0.05*supply | hold_p2 < 0.95*supply | abs(hold_p2b) > 0.05*supply
-  let trusted = 0
+  let failed_checks = failed_checks + 1
   echo "clkbuf: outputs are off their hold levels"
 end
 
@@ -138,7 +138,7 @@ meas tran idd_average avg i(vdd) from=100n to=200n
 set crossings = ( phi1_rise p1_rise p1b_fall p1_rise_start p1_rise_end p1b_fall_start p1b_fall_end phi1a_rise p1a_rise p1a_rise_start p1a_rise_end phi1a_fall p1a_fall p1a_fall_start p1a_fall_end phi1_fall p1_fall p1b_rise p1_fall_start p1_fall_end p1b_rise_start p1b_rise_end phi2_rise p2_rise p2b_fall p2_rise_start p2_rise_end p2b_fall_start p2b_fall_end phi2_fall p2_fall p2b_rise p2_fall_start p2_fall_end p2b_rise_start p2b_rise_end p1_next_on p1b_next_on source1_fall source1a_fall source2_rise source2_fall source1_rise source1a_rise )
 foreach name $crossings
   if $name < 90n
-    let trusted = 0
+    let failed_checks = failed_checks + 1
     echo "clkbuf: crossing $name not found"
   end
 end
@@ -166,44 +166,41 @@ let idd = -idd_average
 let shortest = min(min(min(p1_rise_delay, p1_fall_delay), min(p2_rise_delay, p2_fall_delay)), min(p1a_rise_delay, p1a_fall_delay))
 let longest = max(max(max(p1_rise_delay, p1_fall_delay), max(p2_rise_delay, p2_fall_delay)), max(p1a_rise_delay, p1a_fall_delay))
 if shortest <= 0 | longest > 5n | idd <= 0
-  let trusted = 0
+  let failed_checks = failed_checks + 1
   echo "clkbuf: delays or supply current out of range"
 end
 
-* report
-if trusted
-  let scaled = 1e12*p1_rise_delay
-  echo "p1_rise_delay_ps = $&scaled"
-  let scaled = 1e12*p1_fall_delay
-  echo "p1_fall_delay_ps = $&scaled"
-  let scaled = 1e12*p2_rise_delay
-  echo "p2_rise_delay_ps = $&scaled"
-  let scaled = 1e12*p2_fall_delay
-  echo "p2_fall_delay_ps = $&scaled"
-  let scaled = 1e12*p1a_rise_delay
-  echo "p1a_rise_delay_ps = $&scaled"
-  let scaled = 1e12*p1a_fall_delay
-  echo "p1a_fall_delay_ps = $&scaled"
-  let scaled = 1e12*p1_skew
-  echo "p1_skew_ps = $&scaled"
-  let scaled = 1e12*p2_skew
-  echo "p2_skew_ps = $&scaled"
-  let scaled = 1e12*p1_edge
-  echo "p1_edge_ps = $&scaled"
-  let scaled = 1e12*p2_edge
-  echo "p2_edge_ps = $&scaled"
-  let scaled = 1e12*p1a_edge
-  echo "p1a_edge_ps = $&scaled"
-  let scaled = 1e9*p1a_lead
-  echo "p1a_lead_ns = $&scaled"
-  let scaled = 1e9*nonoverlap
-  echo "nonoverlap_ns = $&scaled"
-  let scaled = 1e9*source_gap
-  echo "source_gap_ns = $&scaled"
-  let scaled = 1e6*idd
-  echo "idd_ua = $&scaled"
-else
-  echo "clkbuf: operating point not trusted, no figure printed"
-end
+* report every figure and the number of failed checks beside them
+let scaled = 1e12*p1_rise_delay
+echo "p1_rise_delay_ps = $&scaled"
+let scaled = 1e12*p1_fall_delay
+echo "p1_fall_delay_ps = $&scaled"
+let scaled = 1e12*p2_rise_delay
+echo "p2_rise_delay_ps = $&scaled"
+let scaled = 1e12*p2_fall_delay
+echo "p2_fall_delay_ps = $&scaled"
+let scaled = 1e12*p1a_rise_delay
+echo "p1a_rise_delay_ps = $&scaled"
+let scaled = 1e12*p1a_fall_delay
+echo "p1a_fall_delay_ps = $&scaled"
+let scaled = 1e12*p1_skew
+echo "p1_skew_ps = $&scaled"
+let scaled = 1e12*p2_skew
+echo "p2_skew_ps = $&scaled"
+let scaled = 1e12*p1_edge
+echo "p1_edge_ps = $&scaled"
+let scaled = 1e12*p2_edge
+echo "p2_edge_ps = $&scaled"
+let scaled = 1e12*p1a_edge
+echo "p1a_edge_ps = $&scaled"
+let scaled = 1e9*p1a_lead
+echo "p1a_lead_ns = $&scaled"
+let scaled = 1e9*nonoverlap
+echo "nonoverlap_ns = $&scaled"
+let scaled = 1e9*source_gap
+echo "source_gap_ns = $&scaled"
+let scaled = 1e6*idd
+echo "idd_ua = $&scaled"
+echo "failed_checks = $&failed_checks"
 .endc
 .end

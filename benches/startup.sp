@@ -1,7 +1,7 @@
 * bias start-up
 .include $ROOT/spice/trim_codes.spice
 
-* supply ramp case, trim code of this process and supply
+* supply ramp case, trim code of this process
 vsa vdda 0 pwl(0 0 1u {vdd})
 xa vdda 0 ta0 ta1 ta2 ta3 ita oa1 oa2 oca bias
 vta0 sa0 0 pwl(0 0 1u {trim_b0})
@@ -74,18 +74,14 @@ else
   let t_release_us = window
 end
 
-* report the worse case
+* report the worse case, and whether the release case started from the zero state
+let t_us = max(t_ramp_us, t_release_us)
 echo "t_ramp_us = $&t_ramp_us"
-if held
-  echo "t_release_us = $&t_release_us"
-  if t_release_us gt t_ramp_us
-    let t_us = t_release_us
-  else
-    let t_us = t_ramp_us
-  end
-  echo "t_us = $&t_us"
-else
-  echo "startup: zero state not held at t = 0, no t_us"
+echo "t_release_us = $&t_release_us"
+echo "t_us = $&t_us"
+echo "release_held = $&held"
+if held eq 0
+  echo "startup: the release case did not start from the zero state"
 end
 .endc
 .end

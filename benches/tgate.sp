@@ -52,9 +52,7 @@ let en_error = 1
 let en_b_error = 1
 let en_error = abs(v(en)[late_minus] - v(vdd)[late_minus])
 let en_b_error = abs(v(en_b)[late_minus])
-let trusted = 1
 if en_error > 1m | en_b_error > 1m
-  let trusted = 0
   echo "tgate: enables are off their levels"
 end
 
@@ -119,13 +117,18 @@ while k < 11
   let k = k + 1
 end
 
-* report
-if trusted & passed = 22
-  echo "tgate: input TG worst at $&worst_level V, flip TG worst at $&worst_flip_level V"
+* report the worst of the fixtures that passed, and the checks beside them
+* A resistance is printed only where some fixture passed, so that no false zero is printed.
+let enable_mv = 1000 * max(en_error, en_b_error)
+let failed = 22 - passed
+echo "enable_err_mv = $&enable_mv"
+echo "fixtures_failed = $&failed"
+echo "tgate: input TG worst at $&worst_level V, flip TG worst at $&worst_flip_level V"
+if ron_max > 0
   echo "ron_max_ohm = $&ron_max"
+end
+if ron_flip > 0
   echo "ron_flip_ohm = $&ron_flip"
-else
-  echo "tgate: operating point not trusted, no figure printed"
 end
 .endc
 .end
