@@ -121,10 +121,10 @@ doc/failures.md keeps each design failure met so far, with its cause and fix.
 | loop | benches/loop.sp | pm_deg, gm_db, ugf_mhz, cm_pm_deg (worst of three holds) and each hold's own, kick_decay_pct, op_in_mv, op_out_mv, op_tail_pct |
 | gain | benches/gain.sp | gain_db (worst sign), gain at each sign, headroom of the two tails and the third stage at each sign, swing_err_mv |
 | noise | benches/noise.sp, benches/noise_post.py | in_uvrms, ota_uvrms, ktc_uvrms, beta, cp_ff, op_in_mv, op_out_mv, op_tail_pct |
-| tgate | benches/tgate.sp | ron_max_ohm, ron_flip_ohm |
-| startup | benches/startup.sp | t_us, the worse of a supply ramp and a release from the zero-current state |
+| tgate | benches/tgate.sp | ron_max_ohm, ron_flip_ohm, enable_err_mv, fixtures_failed |
+| startup | benches/startup.sp | t_us, the worse of a supply ramp and a release from the zero-current state, release_held |
 | trim | benches/trim.py | err_pct, code, untrimmed_pct, drift_pct, every code's current |
-| clkbuf | benches/clkbuf.sp | delays, skews and edges of the phase buffers, their non-overlap and that of the phase sources (no row) |
+| clkbuf | benches/clkbuf.sp | delays, skews and edges of the phase buffers, their non-overlap and that of the phase sources, failed_checks (no row) |
 
 Every bench prints what it measured at every corner, however bad. Where a bench checks its own
 operating point or pre-roll, the check is a figure with a row of its own in signoff/comdaf.toml,
