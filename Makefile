@@ -3,7 +3,10 @@
 CORNER ?= tt
 CONFIG := signoff/comdaf.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := $(basename $(notdir $(wildcard cells/*.cir)))
+# drawn leaves are edited in xschem, typed ones are written by tools/mksch.py from their .cir
+DRAWN := bias cmfb tgate topswitch sampcaps clkbuf
+TYPED := $(basename $(notdir $(wildcard cells/*.cir)))
+LEAVES := $(DRAWN) $(TYPED)
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 
@@ -20,11 +23,13 @@ endif
 
 all: netlist
 
-schematics: $(LEAVES:%=cells/%.sch)
+schematics: $(TYPED:%=cells/%.sch)
 
+# applies only where a cells/NAME.cir exists
 cells/%.sch cells/%.sym: cells/%.cir tools/mksch.py
 	$(PYTHON) tools/mksch.py $<
 
+# type out the typed leaves, then netlist every leaf from its schematic
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch cells/%.sym

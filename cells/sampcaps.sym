@@ -7,18 +7,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 80 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=topp dir=inout sim_pinnumber=1}
-L 4 -100 0 -80 0 {}
-T {topp} -75 -6 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=botp dir=inout sim_pinnumber=2}
+L 4 -80 -40 80 -40 {}
+L 4 80 -40 80 40 {}
+L 4 80 40 -80 40 {}
+L 4 -80 40 -80 -40 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=topp dir=inout sim_pinnumber=1}
+L 4 80 -20 100 -20 {}
+T {topp} 75 -26 0 1 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=botp dir=inout sim_pinnumber=2}
+L 4 -100 -20 -80 -20 {}
+T {botp} -75 -26 0 0 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=topn dir=inout sim_pinnumber=3}
+L 4 80 20 100 20 {}
+T {topn} 75 14 0 1 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=botn dir=inout sim_pinnumber=4}
 L 4 -100 20 -80 20 {}
-T {botp} -75 14 0 0 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=topn dir=inout sim_pinnumber=3}
-L 4 -100 40 -80 40 {}
-T {topn} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=botn dir=inout sim_pinnumber=4}
-L 4 -100 60 -80 60 {}
-T {botn} -75 54 0 0 0.15 0.15 {}
-T {@symname} -40 90 0 0 0.25 0.25 {}
-T {@name} -40 -35 0 0 0.25 0.25 {}
+T {botn} -75 14 0 0 0.2 0.2 {}
+T {@name} -80 -55 0 0 0.25 0.25 {}
+T {@symname} -80 42 0 0 0.25 0.25 {}

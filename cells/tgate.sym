@@ -7,24 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 120 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=a dir=inout sim_pinnumber=1}
-L 4 -100 0 -80 0 {}
-T {a} -75 -6 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=b dir=inout sim_pinnumber=2}
-L 4 -100 20 -80 20 {}
-T {b} -75 14 0 0 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=en dir=in sim_pinnumber=3}
-L 4 -100 40 -80 40 {}
-T {en} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=en_b dir=in sim_pinnumber=4}
-L 4 -100 60 -80 60 {}
-T {en_b} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=vdd dir=inout sim_pinnumber=5}
-L 4 -100 80 -80 80 {}
-T {vdd} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=vss dir=inout sim_pinnumber=6}
-L 4 -100 100 -80 100 {}
-T {vss} -75 94 0 0 0.15 0.15 {}
-T {@symname} -40 130 0 0 0.25 0.25 {}
-T {@name} -40 -35 0 0 0.25 0.25 {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=a dir=inout sim_pinnumber=1}
+L 4 -100 -20 -80 -20 {}
+T {a} -75 -26 0 0 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=b dir=inout sim_pinnumber=2}
+L 4 80 -20 100 -20 {}
+T {b} 75 -26 0 1 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=en dir=in sim_pinnumber=3}
+L 4 -100 10 -80 10 {}
+T {en} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=en_b dir=in sim_pinnumber=4}
+L 4 -100 30 -80 30 {}
+T {en_b} -75 24 0 0 0.2 0.2 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout sim_pinnumber=5}
+L 4 0 -80 0 -60 {}
+T {vdd} 0 -56 0 0 0.2 0.2 {hcenter=true}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout sim_pinnumber=6}
+L 4 0 60 0 80 {}
+T {vss} 0 44 0 0 0.2 0.2 {hcenter=true}
+T {@name} 85 -75 0 0 0.25 0.25 {}
+T {@symname} 85 62 0 0 0.25 0.25 {}
