@@ -76,7 +76,7 @@ corners, ff runs ff_cold).
 
 | Target | What it does |
 |---|---|
-| `make netlist` | types out cells/*.sch and *.sym from cells/*.cir and netlists them into build/netlist |
+| `make netlist` | types out cells/ota.sch and ota.sym from cells/ota.cir, then netlists every leaf schematic into build/netlist |
 | `make sim CORNER=tt` | settle bench at a corner |
 | `make corners` | every transistor bench at the four corners |
 | `make mismatch` | settle bench at tt with the ten mismatch samples |
@@ -90,17 +90,23 @@ corners, ff runs ff_cold).
 | Cell | Source | Contents |
 |---|---|---|
 | ota | cells/ota.cir | PMOS pair with tail-surplus common-mode sensors, source-coupled NMOS second stage with diode and cross-coupled PMOS loads, PMOS class-A third stage with NMOS sinks on vcmfb, DFC block, crossed 3 pF Cm1 with 470 Ohm nulling resistors, 1 pF Cm2, 3.5 pF output capacitors, sampling-phase reset gates |
-| cmfb | cells/cmfb.cir | 200 fF sense and 150 fF refresh capacitors, their gates, the sink-gate reference |
-| bias | cells/bias.cir | constant-gm core (K = 4) with start-up, 4-bit rppd trim, test mirror, cascoded current outputs |
-| tgate, topswitch | cells/tgate.cir, cells/topswitch.cir | CMOS transmission gate, NMOS top-plate switch |
-| sampcaps | cells/sampcaps.cir | the two 1 pF cap_cmim |
-| clkbuf | cells/clkbuf.cir | inverter chains for true and complement of each phase |
+| cmfb | cells/cmfb.sch | 200 fF sense and 150 fF refresh capacitors, their gates, the sink-gate reference |
+| bias | cells/bias.sch | constant-gm core (K = 4) with start-up, 4-bit rppd trim, test mirror, cascoded current outputs |
+| tgate, topswitch | cells/tgate.sch, cells/topswitch.sch | CMOS transmission gate, NMOS top-plate switch |
+| sampcaps | cells/sampcaps.sch | the two 1 pF cap_cmim |
+| clkbuf | cells/clkbuf.sch | inverter chains for true and complement of each phase |
 | sh | spice/sh.spice | the top level (hand-written) |
 
-Each leaf is written as a device list with the reason for each size (cells/NAME.cir), and
-tools/mksch.py types out the xschem schematic and symbol from it. spice/trim_codes.spice holds
-the trim code that the trim bench picks at 27 C for each process and supply, and every corner
-bench uses it. The trim bench fails when the table is stale.
+Every leaf except ota is drawn as an xschem schematic (cells/NAME.sch and NAME.sym), with the
+reason for each size written beside its device and the estimated wire loads beside their nets. You
+edit these in xschem. The kit's cap_cmim and rppd symbols print their capacitance and resistance as
+unevaluated expressions, because the sizes carry the u suffix, so the values are stated in the
+reason texts where they matter. The ota is still written as a device list with a reason for each
+size (cells/ota.cir), and tools/mksch.py types out its schematic and symbol, so you edit the .cir
+and never the generated ota.sch. Each symbol lists its pins in the order that spice/sh.spice uses,
+because it instantiates the leaves by position. spice/trim_codes.spice holds the trim code that the
+trim bench picks at 27 C for each process and supply, and every corner bench uses it. The trim
+bench fails when the table is stale.
 
 The second stage is source-coupled, so the crossed Cm1, which is positive feedback for common-mode
 signals, has almost no loop gain around stages 2 and 3 with vcmfb held. The first-stage outputs
