@@ -3,7 +3,7 @@
 CORNER ?= tt
 CONFIG := signoff/comdaf.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-# drawn leaves are edited in xschem, typed ones are written by tools/mksch.py from their .cir
+# leaves drawn in xschem, and those typed out from a .cir
 DRAWN := bias cmfb tgate topswitch sampcaps clkbuf
 TYPED := $(basename $(notdir $(wildcard cells/*.cir)))
 LEAVES := $(DRAWN) $(TYPED)
