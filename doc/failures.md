@@ -102,3 +102,42 @@ schematic, in the run named beside them.
 - **A bench that printed a false zero.** The first tgate deck read ``v(x$k.b)`` as a variable,
   every measure failed, and it still printed 0 Ohm. It now clears each value before use and
   prints nothing unless all readings pass their checks.
+
+## OTA under the large-signal budget
+
+These were met after the budget in doc/ota.md was written. Each attempt ran on a scratch copy of
+the OTA with the settle sequence (zero, +FS, zero, -FS) at tt, ss_hot, ss_cold and ff_cold and the
+loop and noise benches at tt. None is kept, and the settling and output common-mode rows stay open
+at ss_cold.
+
+- **Sink short of its demand.** At ss_cold the sink carries 66 uA against a demand of 164 uA
+  (Itail/2 plus 5.1 pF times the first stage's slew), because the second-stage tail falls into
+  triode (0.06 V across it) and the third stage mirrors the second-stage load, so it drops to half
+  of its tt current while the bias drops by a quarter.
+- **Attempt 1: a stronger third stage and DFC block.** Twice the third-stage and DFC current,
+  with the DFC cross-coupled load at 0.75 of its diode and the DFC outputs reset in sampling,
+  settled ss_cold to 0.008%. The noise rose to 216.5 uV, and tt and ss_hot picked up a slow tail
+  (0.040% and 0.056%): the output common mode dips during the slew and recovers through the 30 MHz
+  common-mode loop, and with the halves at +FS and -FS that shows in the differential output.
+- **Attempt 2: the same at 1.6 times with a 4 pF Cm1.** The larger Cm1 brought the noise back to
+  195.7 uV and the loop to 49 MHz, but the tail grew (0.085% at tt, 0.126% at ss_hot) and ss_cold
+  ended at 0.37%.
+- **Attempt 3: twice the third stage with headroom for the second-stage tail.** A 260 uA
+  first-stage tail and a 2.2 kOhm sensor resistor lifted the second-stage tail to 0.11 V at ss_cold,
+  but the first-stage pair then had 0.23 V across it at tt. The result was 0.022% at tt, 0.057% at
+  ss_hot and 0.100% at ss_cold, with 201.8 uV of noise.
+- **Removing the output capacitors.** Without them (1.4 times the third stage) ss_cold settled to
+  0.040%, but the loop gain flattened between 50 and 300 MHz, the gain margin fell to 7 dB and the
+  noise reached 343 uV.
+- **A DFC load with a finite differential conductance.** A diode alone, or a cross-coupled device
+  at half the diode, in the first cut cost 21 to 45 degrees of margin, because the high DC gain of
+  the DFC block (about 20) multiplies Cm2 at the second-stage output below its corner, and that
+  capacitance is part of the compensation.
+- **DFC memory.** A zero hold right after a +FS hold was 0.0087% off at ss_cold, because nda and
+  ndb keep their charge on Cm2 through sampling. CMOS reset gates on them (4 um and 8 um) bring it
+  to 0.0001% at ss_cold and 0.0017% at ss_hot.
+- **CMFB reference at the sinks' length.** At 1 um the reference must be 1.0 um wide, not the
+  0.84 um of the current ratio, because the sinks sit at 0.6 V against the diode's 0.45 V and carry
+  more. The output common mode is then 0.3 mV off at tt, -2.9 mV at ss_hot and +2.6 mV at ff_cold
+  after a zero hold. At ss_cold it is still 46 mV low, because the third-stage current falls with
+  the second-stage tail while the reference follows the bias.
