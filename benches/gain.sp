@@ -20,8 +20,8 @@ vt3 trim3 0 {trim_b3}
 vit itest 0 0.6
 
 * bias, amplifier and common-mode feedback
-xbias vdd 0 trim0 trim1 trim2 trim3 itest ib_ota1 ib_ota2 ib_cmfb bias
-xota vdd 0 inp inn voutp voutn vcmfb p1 p1b ib_ota1 ib_ota2 ota
+xbias vdd 0 trim0 trim1 trim2 trim3 itest ib_ota1 ib_ota2 bias
+xota vdd 0 inp inn voutp voutn vcmfb p1 p1b ib_ota1 ib_ota2 ib_cmfb ota
 xcmfb vdd 0 voutp voutn vcmfb vcm ib_cmfb p1 p1b p2 p2b cmfb
 
 * hold state: sampling phases low, hold phases high

@@ -3,7 +3,7 @@
 * is swept into the second-stage outputs and then into the DFC outputs, up and back down. A load
 * with two stable states shows a negative differential resistance or a different path back.
 
-xdut vdd 0 inp inn outp outn vcmfb rst rst_b ib_ota1 ib_ota2 ota
+xdut vdd 0 inp inn outp outn vcmfb rst rst_b ib_ota1 ib_ota2 ib_cmfb ota
 
 * supply, hold-phase resets and the bias currents that the bias cell gives
 vdd vdd 0 {vdd}
@@ -18,6 +18,9 @@ vinn inn 0 {vcm_top}
 voutp outp 0 {vcm}
 voutn outn 0 {vcm}
 vfb vcmfb 0 0.5
+
+* bench diode on the replica output, in place of the CMFB's reference
+xref ib_cmfb ib_cmfb 0 0 sg13_lv_nmos w=1.35u l=1u ng=1
 
 * floating test currents, pushed out of one side into the other
 itest2 xdut.n2b xdut.n2a dc 0

@@ -5,8 +5,8 @@
 * sh with the loop broken at the OTA inputs and at vcmfb
 .subckt sh_loop vdd vss vinp vinn voutp voutn vcm vcm_top phi1 phi1a phi2 trim0 trim1 trim2 trim3 itest
 xring vdd vss vinp vinn voutp voutn vcm_top phi1 phi1a phi2 trim0 trim1 trim2 trim3 itest
-+ topp topn botp botn ib_ota1 ib_ota2 ib_cmfb p1 p1b p2 p2b ring
-xota vdd vss gate_inp gate_inn voutp voutn gate_fb p1 p1b ib_ota1 ib_ota2 ota
++ topp topn botp botn ib_ota1 ib_ota2 p1 p1b p2 p2b ring
+xota vdd vss gate_inp gate_inn voutp voutn gate_fb p1 p1b ib_ota1 ib_ota2 ib_cmfb ota
 xcmfb vdd vss voutp voutn vcmfb vcm ib_cmfb p1 p1b p2 p2b cmfb
 
 * break: zero-volt sources from the driving side to the gate side, current injection into the gate side

@@ -3,7 +3,7 @@
 
 * supply ramp case, trim code of this process
 vsa vdda 0 pwl(0 0 1u {vdd})
-xa vdda 0 ta0 ta1 ta2 ta3 ita oa1 oa2 oca bias
+xa vdda 0 ta0 ta1 ta2 ta3 ita oa1 oa2 bias
 vta0 sa0 0 pwl(0 0 1u {trim_b0})
 vta1 sa1 0 pwl(0 0 1u {trim_b1})
 vta2 sa2 0 pwl(0 0 1u {trim_b2})
@@ -16,11 +16,10 @@ vita ita1 0 0.6
 rita ita ita1 50
 xla1 oa1 oa1 vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2
 xla2 oa2 oa2 vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2
-xlac oca oca 0 0 sg13_lv_nmos w=1u l=1u ng=1
 
 * release case
 vsb vddb 0 {vdd}
-xb vddb 0 tb0 tb1 tb2 tb3 itb ob1 ob2 ocb bias
+xb vddb 0 tb0 tb1 tb2 tb3 itb ob1 ob2 bias
 vtb0 sb0 0 {trim_b0}
 vtb1 sb1 0 {trim_b1}
 vtb2 sb2 0 {trim_b2}
@@ -33,7 +32,6 @@ vitb itb1 0 0.6
 ritb itb itb1 50
 xlb1 ob1 ob1 vddb vddb sg13_lv_pmos w=10u l=0.5u ng=2
 xlb2 ob2 ob2 vddb vddb sg13_lv_pmos w=10u l=0.5u ng=2
-xlbc ocb ocb 0 0 sg13_lv_nmos w=1u l=1u ng=1
 
 * The operating point is solved with the core gates of xb held here and released at t = 0.
 * uic is not used because it starts every other node at 0 V, which steps the supply across

@@ -20,7 +20,7 @@ CIRCUIT = """\
 .param b2={vdd*(floor(code/4)-2*floor(code/8))}
 .param b3={vdd*floor(code/8)}
 vdd vdd 0 pwl(0 0 1u {vdd})
-xdut vdd 0 t0 t1 t2 t3 it o1 o2 oc bias
+xdut vdd 0 t0 t1 t2 t3 it o1 o2 bias
 v0 s0 0 pwl(0 0 1u {b0})
 v1 s1 0 pwl(0 0 1u {b1})
 v2 s2 0 pwl(0 0 1u {b2})
@@ -33,7 +33,6 @@ vit is 0 0.6
 rit it is 50
 xl1 o1 o1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 xl2 o2 o2 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xlc oc oc 0 0 sg13_lv_nmos w=1u l=1u ng=1
 """
 
 # Each code ramps the supply and reads itest at 6 us, and at 5 us to show it has settled.

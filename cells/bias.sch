@@ -246,28 +246,6 @@ N 1810 440 1870 440 {}
 N 1870 550 1870 600 {}
 N 1870 520 1880 520 {}
 N 1880 520 1880 600 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2130 0 0 0 {name=Mdp model=sg13_lv_pmos spiceprefix=X w=0.7u l=1u ng=1 m=1}
-T {Narrow diode leaves about
-0.2 V across Mc at 1.08 V} 2170 100 0 0 0.2 0.2 {}
-N 2150 -30 2150 -100 {}
-N 2150 0 2160 0 {}
-N 2160 0 2160 -100 {}
-N 2110 0 2090 0 {}
-N 2090 0 2090 80 {}
-N 2090 80 2150 80 {}
-N 2150 30 2150 80 {}
-N 2150 80 2150 300 {}
-N 2150 300 2150 490 {}
-N 2150 300 2180 300 {}
-C {lab_pin.sym} 2180 300 0 1 {name=l32 sig_type=std_logic lab=vcp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2130 520 0 0 {name=Mbp model=sg13_lv_nmos spiceprefix=X w=2u l=2u ng=2 m=1}
-T {5 uA copy of M1 for
-the PMOS cascode gate} 2170 400 0 0 0.2 0.2 {}
-N 2110 520 2080 520 {}
-C {lab_pin.sym} 2080 520 0 0 {name=l33 sig_type=std_logic lab=vn}
-N 2150 550 2150 600 {}
-N 2150 520 2160 520 {}
-N 2160 520 2160 600 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=Mt model=sg13_lv_pmos spiceprefix=X w=12u l=4u ng=4 m=1}
 T {1:1 copy of M3, read
 by the trim procedure} 2610 -30 0 0 0.2 0.2 {}
@@ -300,27 +278,6 @@ N 2480 540 2450 540 {}
 C {lab_pin.sym} 2450 540 0 0 {name=l37 sig_type=std_logic lab=vn}
 N 2520 570 2520 600 {}
 N 2520 540 2530 540 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2870 0 0 0 {name=Mc model=sg13_lv_pmos spiceprefix=X w=24u l=4u ng=8 m=1}
-T {2:1 copy of M3 for the
-10 uA CMFB reference} 2980 -30 0 0 0.2 0.2 {}
-N 2850 0 2820 0 {}
-C {lab_pin.sym} 2820 0 0 0 {name=l38 sig_type=std_logic lab=vp}
-N 2890 -30 2890 -100 {}
-N 2890 0 2900 0 {}
-N 2900 0 2900 -100 {}
-N 2890 30 2890 75 {}
-N 2890 75 2890 120 {}
-C {lab_pin.sym} 2890 75 0 0 {name=l39 sig_type=std_logic lab=mc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2870 150 0 0 {name=Mkc model=sg13_lv_pmos spiceprefix=X w=16u l=1u ng=8 m=1}
-T {Cascode, wide for a low Vdsat
-with the pin at 0.7 V and 1.08 V} 2980 120 0 0 0.2 0.2 {}
-N 2850 150 2820 150 {}
-C {lab_pin.sym} 2820 150 0 0 {name=l40 sig_type=std_logic lab=vcp}
-N 2890 150 2900 150 {}
-N 2900 150 2900 0 {}
-N 2890 180 2890 200 {}
-N 2890 200 3150 200 {}
-C {iopin.sym} 3150 200 0 0 {name=p10 lab=ib_cmfb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2870 420 0 0 {name=Mk2 model=sg13_lv_nmos spiceprefix=X w=4u l=1u ng=4 m=1}
 T {Cascode, keeps the current
 within 0.6% from 0.5 V to 0.9 V} 2980 395 0 0 0.2 0.2 {}

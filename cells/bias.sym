@@ -38,8 +38,5 @@ T {ib_ota1} 75 -16 0 1 0.2 0.2 {}
 B 5 97.5 7.5 102.5 12.5 {name=ib_ota2 dir=inout sim_pinnumber=9}
 L 4 80 10 100 10 {}
 T {ib_ota2} 75 4 0 1 0.2 0.2 {}
-B 5 97.5 27.5 102.5 32.5 {name=ib_cmfb dir=inout sim_pinnumber=10}
-L 4 80 30 100 30 {}
-T {ib_cmfb} 75 24 0 1 0.2 0.2 {}
 T {@name} 85 -95 0 0 0.25 0.25 {}
 T {@symname} 85 82 0 0 0.25 0.25 {}

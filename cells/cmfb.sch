@@ -237,15 +237,16 @@ N 0 740 160 740 {}
 N 160 740 260 740 {}
 N 260 740 320 740 {}
 N 320 740 320 750 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 780 0 0 {name=Mref model=sg13_lv_nmos spiceprefix=X w=0.84u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 780 0 0 {name=Mref model=sg13_lv_nmos spiceprefix=X w=1.35u l=1u ng=1 m=1}
 N 280 780 260 780 {}
 N 260 780 260 740 {}
 N 320 810 320 860 {}
 N 320 780 330 780 {}
 N 330 780 330 860 {}
-T {Same 1 um length as the third-stage sinks,
-and their 12 um scaled by 10 uA against 143 uA,
-so 0.84 um in one finger} 420 750 0 0 0.2 0.2 {}
+T {Same 1 um length as the third-stage sinks. The OTA's
+replica gives a tenth of a sink's current, and the sinks
+sit at 0.6 V against this diode's 0.45 V, so 1.35 um
+puts the output common mode at 0.6 V at tt} 420 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 160 780 0 0 {name=Cw1 model=cparasitic spiceprefix=X C=5f}
 T {Estimated wire load} 40 820 0 0 0.2 0.2 {}
 N 160 740 160 750 {}

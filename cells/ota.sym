@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 220 {}
+B 4 -80 -20 80 240 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout sim_pinnumber=1}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.15 0.15 {}
@@ -41,5 +41,8 @@ T {ib_ota1} -75 174 0 0 0.15 0.15 {}
 B 5 -102.5 197.5 -97.5 202.5 {name=ib_ota2 dir=in sim_pinnumber=11}
 L 4 -100 200 -80 200 {}
 T {ib_ota2} -75 194 0 0 0.15 0.15 {}
-T {@symname} -40 230 0 0 0.25 0.25 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=ib_cmfb dir=out sim_pinnumber=12}
+L 4 -100 220 -80 220 {}
+T {ib_cmfb} -75 214 0 0 0.15 0.15 {}
+T {@symname} -40 250 0 0 0.25 0.25 {}
 T {@name} -40 -35 0 0 0.25 0.25 {}

@@ -12,7 +12,7 @@ LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
 # Device groups of the sample-and-hold, matched against ngspice's device paths in order
 GROUPS = (
     ("capacitor series resistance", r"^r\..*\.r1$"),
-    ("first stage", r"^[a-z]\.xdut\.xota\.x(m1|mt1\.|rs)"),
+    ("first stage", r"^[a-z]\.xdut\.xota\.x(m1|mt1\.|rs|msx)"),
     ("nulling resistors", r"^[a-z]\.xdut\.xota\.xrz[a-z]*\."),
     ("second stage", r"^[a-z]\.xdut\.xota\.x(m2|mt2\.)"),
     ("DFC block", r"^[a-z]\.xdut\.xota\.xm4"),

@@ -1,13 +1,13 @@
 * Comdaf switched-capacitor ring
 
 .subckt ring vdd vss vinp vinn voutp voutn vcm_top phi1 phi1a phi2 trim0 trim1 trim2 trim3 itest
-+ topp topn botp botn ib_ota1 ib_ota2 ib_cmfb p1 p1b p2 p2b
++ topp topn botp botn ib_ota1 ib_ota2 p1 p1b p2 p2b
 
 * Clock buffers
 xclk vdd vss phi1 phi1a phi2 p1 p1b p1a p2 p2b clkbuf
 
 * Bias
-xbias vdd vss trim0 trim1 trim2 trim3 itest ib_ota1 ib_ota2 ib_cmfb bias
+xbias vdd vss trim0 trim1 trim2 trim3 itest ib_ota1 ib_ota2 bias
 
 * Input gates, sampling phase
 xinp vinp botp p1 p1b vdd vss tgate

@@ -12,7 +12,7 @@ cp topp botp 1p
 cn topn botn 1p
 .ends sampcaps
 
-.subckt bias vdd vss trim0 trim1 trim2 trim3 itest ib_ota1 ib_ota2 ib_cmfb
+.subckt bias vdd vss trim0 trim1 trim2 trim3 itest ib_ota1 ib_ota2
 rt0 trim0 vss 1e12
 rt1 trim1 vss 1e12
 rt2 trim2 vss 1e12
@@ -20,8 +20,6 @@ rt3 trim3 vss 1e12
 rit itest vss 1meg
 r1 ib_ota1 vdd 100k
 r2 ib_ota2 vdd 100k
-vref refs vss 0.45
-rref refs ib_cmfb 1k
 .ends bias
 
 .subckt cmfb vdd vss outp outn vcmfb vcm ib_cmfb p1 p1b p2 p2b
@@ -33,7 +31,9 @@ rvcm vcm vss 1e12
 
 * Differential output from the input differential, common mode falling with vcmfb. The probed
 * devices sit at fixed gates, their drains on the outputs or on fixed levels.
-.subckt ota vdd vss inp inn outp outn vcmfb rst rst_b ib_ota1 ib_ota2
+.subckt ota vdd vss inp inn outp outn vcmfb rst rst_b ib_ota1 ib_ota2 ib_cmfb
+vref refs vss 0.45
+rref refs ib_cmfb 1k
 bdm dm vss v = (v(inp) - v(inn)) > 0 ? {a_plus} * (v(inp) - v(inn)) : {a_minus} * (v(inp) - v(inn))
 bcm cm vss v = 1.1 - v(vcmfb)
 bop outp vss v = v(cm) + v(dm) / 2

@@ -37,7 +37,7 @@ bp2 p2 vss v = v(phi2)
 bp2b p2b vss v = v(vdd) - v(phi2)
 .ends clkbuf
 
-.subckt bias vdd vss trim0 trim1 trim2 trim3 itest ib_ota1 ib_ota2 ib_cmfb
+.subckt bias vdd vss trim0 trim1 trim2 trim3 itest ib_ota1 ib_ota2
 rt0 trim0 vss 1e12
 rt1 trim1 vss 1e12
 rt2 trim2 vss 1e12
@@ -45,7 +45,6 @@ rt3 trim3 vss 1e12
 rit itest vss 1meg
 r1 ib_ota1 vdd 100k
 r2 ib_ota2 vdd 100k
-r3 ib_cmfb vss 100k
 .ends bias
 
 * sense capacitors, refreshed to 0.5 V in sampling
@@ -58,7 +57,8 @@ xsref vcmfb ref p1 vss switch
 rvcm vcm vss 1e12
 .ends cmfb
 
-.subckt ota vdd vss inp inn outp outn vcmfb rst rst_b ib_ota1 ib_ota2
+.subckt ota vdd vss inp inn outp outn vcmfb rst rst_b ib_ota1 ib_ota2 ib_cmfb
+rcmref ib_cmfb vss 100k
 cinp inp vss 0.25p
 cinn inn vss 0.25p
 g1 vss x1 inp inn {gm1}
