@@ -60,8 +60,8 @@ Coa outp vss cmim w=48.2u l=48.2u ; 3.5 pF output capacitor lowers the second- a
 Cob outn vss cmim w=48.2u l=48.2u ; 3.5 pF
 * Sampling-phase resets
 Mr1n n1a rst n1b vss nmos w=10u l=0.5u ng=4 ; 1.3 kOhm at ss_cold clears Cm1's charge within the sampling phase, half-micron for a lower threshold
-Mr1p n1a rst_b n1b vdd pmos w=20u l=0.3u ng=8 ; PMOS half of the reset gate
+Mr1p n1a rst_b n1b vdd pmos w=60u l=0.3u ng=24 ; the first-stage outputs sit near 0.65 V at ss_cold, where the NMOS half is off, so this half clears them
 Mr2n n2a rst n2b vss nmos w=4u l=0.5u ng=2 ; smaller than the first-stage gate to keep C2 low, half-micron for a lower threshold
-Mr2p n2a rst_b n2b vdd pmos w=8u l=0.3u ng=4 ; PMOS half
+Mr2p n2a rst_b n2b vdd pmos w=24u l=0.3u ng=12 ; PMOS half, wide so no hold leaves a second-stage differential for the next
 Mr4n nda rst ndb vss nmos w=4u l=0.5u ng=1 ; clears the DFC outputs and Cm2, so no hold remembers the last one
 Mr4p nda rst_b ndb vdd pmos w=8u l=0.3u ng=2 ; PMOS half, the DFC outputs sit near mid-rail
