@@ -16,7 +16,7 @@ else
   CORNERS := $(CORNER)
 endif
 
-.PHONY: all netlist schematics sim corners mismatch trim trimcodes test noise layout extract postsim model datasheet clean
+.PHONY: all netlist schematics sim corners mismatch trim trimcodes test noise layout kitrules extract postsim model datasheet clean
 
 all: netlist
 
@@ -54,6 +54,9 @@ trim: netlist
 test: netlist
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+
+kitrules:
+	$(PYTHON) tools/kitrules.py build/layout/core.gds --top core
 
 noise layout extract postsim model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
