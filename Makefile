@@ -3,6 +3,7 @@
 CORNER ?= tt
 CONFIG := signoff/comdaf.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := $(basename $(notdir $(wildcard cells/*.cir)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
@@ -55,10 +56,20 @@ test: netlist
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 
+# Magic stays at its prompt after a script error, so it reads /dev/null and every GDS is checked
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1
+	@grep -E '^(cmfb|core):' build/layout/magic.log || true
+	@for cell in cmfb core; do \
+	  test -s build/layout/$$cell.gds || { echo "magic wrote no $$cell.gds"; tail -20 build/layout/magic.log; exit 1; }; \
+	done
+
 kitrules:
 	$(PYTHON) tools/kitrules.py build/layout/core.gds --top core
 
-noise layout extract postsim model datasheet:
+noise extract postsim model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
