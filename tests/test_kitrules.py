@@ -155,10 +155,18 @@ def test_metal1_run_threshold(tmp_path, capsys, length, fails):
     assert (status == 1) == fails
 
 
-def test_metal1_two_wide_lines(tmp_path, capsys):
-    shapes = {METAL1: beside((0.5, 5), (0.5, 5), 0.21, "right")}
-    status, out = check(write(tmp_path / "m1.gds", shapes), capsys)
+@pytest.mark.parametrize("layer, line, gap, rule", [
+    (METAL1, (0.5, 5), 0.21, "M1.e"),
+    (METAL3, (0.5, 5), 0.23, "M3.e"),
+    (METAL2, (12, 20), 0.5, "M2.f"),
+    (TOPMETAL2, (6, 80), 4.0, "TM2.bR"),
+])
+def test_two_wide_lines(tmp_path, capsys, layer, line, gap, rule):
+    # Two wide lines side by side, where each one's own edge must not shield the other
+    shapes = {layer: beside(line, line, gap, "right")}
+    status, out = check(write(tmp_path / "wide.gds", shapes), capsys)
     assert status == 1
+    assert f"{rule}: " in out
     assert total(out) == 1
 
 

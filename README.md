@@ -83,7 +83,9 @@ corners, ff runs ff_cold).
 | `make trim CORNER=ss` | trim bench at a corner |
 | `make trimcodes` | reruns the trim bench at tt, ss_hot and ff_cold and rewrites spice/trim_codes.spice |
 | `make test` | every test and the whole sign-off |
-| `make noise`, `make layout extract postsim`, `make model datasheet` | not built yet: each stops with an error |
+| `make layout` | draws the core with layout/core.tcl in Magic and writes build/layout/cmfb.gds and build/layout/core.gds |
+| `make kitrules` | checks LU.b and the wide-metal spacings on build/layout/core.gds with tools/kitrules.py |
+| `make noise`, `make extract postsim`, `make model datasheet` | not built yet: each stops with an error |
 
 ## Design
 
@@ -109,6 +111,40 @@ second-stage outputs from their diode and cross-coupled loads, which add no diff
 
 doc/design_review.rst holds the findings of the plan's review and the test that covers each one.
 doc/failures.md keeps each design failure met so far, with its cause and fix.
+
+## Layout
+
+The OTA and the CMFB form the cell `core`, which layout/core.tcl draws in Magic from the PDK's
+device generators, with every strap and via placed by the script and no router. Each block's
+sizes stand at the top of its part of the script. Only the CMFB is drawn so far, and `core` holds
+it alone.
+
+The CMFB's switches stand in two rows, each NMOS under the PMOS of its transmission gate, and the
+outn half is the mirror image of the outp half about the sink-gate reference. Every transistor
+has the generator's guard ring as its substrate or well tie, and the rings of a half abut and are
+joined by Metal1 rails. Drains and sources run on Metal2 from the NMOS to the PMOS, gates run on
+Metal2 to their phase tracks, and every net is a Metal3 track. The four cap_cmim stand in one row
+above, and each plate comes down to its track on Metal4, the bottom plate through a Metal5 tab and
+the top plate through a TopMetal1 strap and TopVia1. The layout draws the sink-gate reference at
+w = 0.84 um and l = 1 um. It has no error in the PDK's DRC decks, matches a CMFB netlist with that
+reference in LVS, and passes tools/kitrules.py.
+
+| CMFB port | Layer | Place |
+|---|---|---|
+| vss, vdd | Metal1 | rails along the NMOS and PMOS guard rings |
+| p1, p2 | Metal3 | tracks below the NMOS row |
+| p1b, p2b | Metal3 | tracks above the PMOS row |
+| ib_cmfb, vcm, vcmfb | Metal3 | tracks between the rows |
+| outp, outn | Metal3 | top track between the rows, one half each |
+
+tools/kitrules.py holds a flattened GDS to LU.b and to the wide-metal spacing rules of the
+SG13G2 Layout Rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), prints each violation with its place, and
+exits non-zero on any violation or when the file, its top cell or its shapes are missing. It
+counts a substrate tie only where it has a contact, and it measures the 20 um of LU.b as a true
+distance from the tie to every part of an N+ area, where the PDK's deck passes an N+ area as soon
+as part of it lies within that reach. Its spacing check also flags two wide lines side by side.
+The PDK's M1.e, M3.e, M2.f and TM2.bR checks pass such a pair, because they measure from the metal
+to its wide parts alone, and a wide line's own edge then hides the line beside it.
 
 ## Benches
 
