@@ -8,13 +8,15 @@ from pathlib import Path
 
 import klayout.db as db
 
-# GDS layers (SG13G2 Layout Rules, layer table)
+# GDS layers (SG13G2 Layout Rules, Layer Table)
 ACTIV = (1, 0)
 CONT = (6, 0)
+NSD = (7, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 IND = (27, 0)
 NWELL = (31, 0)
+PWELL = (46, 0)
 PWELL_BLOCK = (46, 21)
 METALS = {
     "Metal1": (8, 0),
@@ -102,13 +104,15 @@ def circle(radius):
 
 
 def check_latchup(layout, top):
+    # Derive the layers as in the SG13G2 Layout Rules, Special Layer Configuration
     activ = shapes(layout, top, ACTIV)
     psd = shapes(layout, top, PSD)
     extent = db.Region(top.bbox())
-    pwell = extent - shapes(layout, top, PWELL_BLOCK) - shapes(layout, top, NWELL)
+    pwell = (extent - shapes(layout, top, NWELL) - shapes(layout, top, PWELL_BLOCK)) + shapes(layout, top, PWELL)
+    nsd = (extent - psd - shapes(layout, top, NSD_BLOCK)) + shapes(layout, top, NSD)
+    n_plus = activ & nsd & pwell
 
-    # Derive N+ areas and contacted substrate ties as the kit's deck does
-    n_plus = (activ - psd - shapes(layout, top, NSD_BLOCK)) & pwell
+    # Count a substrate tie only where a contact lands on it
     ties = (activ & psd & pwell).interacting(shapes(layout, top, CONT))
     print(f"LU.b: {n_plus.count()} N+ areas outside a well, {ties.count()} contacted substrate ties")
     if n_plus.is_empty():
