@@ -62,7 +62,13 @@ proc device {kind name settings} {
     box [um $park($name)] 0um [um $park($name)] 0um
     set params [dict merge [sg13g2::${kind}_defaults] $settings]
     magic::gencell sg13g2::$kind $name {*}$params
-    return [cellname list property [instance list celldef $name] FIXED_BBOX]
+
+    # The generator sets a boundary only on a MOS with its guard ring and on a capacitor
+    set bound [cellname list property [instance list celldef $name] FIXED_BBOX]
+    if {[llength $bound] != 4} {
+        error "$name: the generator gave $kind no boundary"
+    }
+    return $bound
 }
 
 # Move a device so that the lower left of its boundary is at x, y
