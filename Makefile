@@ -61,8 +61,8 @@ layout:
 	@mkdir -p build/layout
 	rm -f build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1
-	@grep -E '^(cmfb|core):' build/layout/magic.log || true
-	@for cell in cmfb core; do \
+	@grep -E '^(cmfb|ota|core):' build/layout/magic.log || true
+	@for cell in cmfb ota core; do \
 	  test -s build/layout/$$cell.gds || { echo "magic wrote no $$cell.gds"; tail -20 build/layout/magic.log; exit 1; }; \
 	done
 

@@ -37,11 +37,13 @@ proc vline {layer x y1 y2 width} {
 
 # Label a port on metal in the cell being drawn
 proc pin {name layer x y} {
+    global pin_point
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name c $layer
     select area label
     port make
     select clear
+    set pin_point([cellname list self],$name) [list $x $y]
 }
 
 proc width {bound} {
@@ -71,20 +73,23 @@ proc device {kind name settings} {
     return $bound
 }
 
-# Move a device so that the lower left of its boundary is at x, y
+# Move a device so that the lower left of its boundary is at x, y. It moves in one step, since a
+# step that crosses an identical cell is refused.
 proc place {name x y} {
     global park
-    set dx [expr {$x - $park($name)}]
     select cell $name
-    if {$dx > 0} {move e [um $dx]} elseif {$dx < 0} {move w [um [expr {-$dx}]]}
-    if {$y > 0} {move n [um $y]} elseif {$y < 0} {move s [um [expr {-$y}]]}
+    box [um $park($name)] 0um [um $park($name)] 0um
+    move to [um $x] [um $y]
     select clear
 }
 
 # Find a terminal label inside an instance
 proc terminal {name label} {
+    box -9999um -9999um -9999um -9999um
     findlabel $name/$label
-    return [lrange [box values] 0 1]
+    set point [lrange [box values] 0 1]
+    if {[lindex $point 0] < -9000} {error "$name has no terminal $label"}
+    return $point
 }
 
 # Capacitor units are the kit's cap_cmim, at most 30 um a side, in an nx by ny array
@@ -145,7 +150,7 @@ proc top_tap {x plate_y track} {
 # CMFB sizes
 set cmfb_nswitch {w 0.5 l 0.5}
 set cmfb_pswitch {w 1.0 l 0.5}
-set cmfb_reference {w 0.84 l 1.0}
+set cmfb_reference {w 1.66 l 2.0}
 set cmfb_sense 11.5
 set cmfb_refresh 9.9
 
@@ -344,14 +349,765 @@ puts "cmfb: [llength $columns] switch pairs at a pitch of $pitch um, [expr {2 * 
 gds write $outdir/cmfb.gds
 
 # ---------------------------------------------------------------------------
-# Core (the CMFB alone until the OTA is drawn)
+# OTA
 # ---------------------------------------------------------------------------
+
+# OTA sizes as in the schematic: kind, total w, l, fingers, fingers in each drawn unit, then
+# drain, gate, source and bulk. Every device is drawn as equal units of its fingers.
+set ota_devices {
+    Mbp1 {pmos 5 0.5 1 1 ib_ota1 ib_ota1 vdd vdd}
+    Mt1  {pmos 110 0.5 22 1 vs1 ib_ota1 vdd vdd}
+    Mbp2 {pmos 5 0.5 1 1 ib_ota2 ib_ota2 vdd vdd}
+    Mbp3 {pmos 10 0.5 2 1 vbn ib_ota2 vdd vdd}
+    Mbn1 {nmos 1 1 1 1 vbn vbn vss vss}
+    Mbp4 {pmos 10 0.5 2 1 vbt ib_ota2 vdd vdd}
+    Mbn2 {nmos 5 0.5 1 1 vbt vbt vss vss}
+    Mt2  {nmos 75 0.5 15 1 vs2 vbt vss vss}
+    M1a  {pmos 48 0.3 8 2 n1a inp vs1 vs1}
+    M1b  {pmos 48 0.3 8 2 n1b inn vs1 vs1}
+    M1la {nmos 3.75 1 1 1 n1a vbn vss vss}
+    M1lb {nmos 3.75 1 1 1 n1b vbn vss vss}
+    M1sa {nmos 16 0.5 4 2 vs1 n1a vsx vss}
+    M1sb {nmos 16 0.5 4 2 vs1 n1b vsx vss}
+    M2a  {nmos 48 0.5 8 2 n2a n1a vs2 vss}
+    M2b  {nmos 48 0.5 8 2 n2b n1b vs2 vss}
+    M2da {pmos 53 0.2 10 2 n2a n2a vdd vdd}
+    M2xa {pmos 53 0.2 10 2 n2a n2b vdd vdd}
+    M2db {pmos 53 0.2 10 2 n2b n2b vdd vdd}
+    M2xb {pmos 53 0.2 10 2 n2b n2a vdd vdd}
+    M3a  {pmos 106 0.2 20 2 outn n2a vdd vdd}
+    M3b  {pmos 106 0.2 20 2 outp n2b vdd vdd}
+    M3sa {nmos 12 1 4 2 outn vcmfb vss vss}
+    M3sb {nmos 12 1 4 2 outp vcmfb vss vss}
+    M4a  {pmos 53 0.2 10 2 nda n2a vdd vdd}
+    M4b  {pmos 53 0.2 10 2 ndb n2b vdd vdd}
+    M4da {nmos 4 0.5 1 1 nda nda vss vss}
+    M4xa {nmos 4 0.5 1 1 nda ndb vss vss}
+    M4db {nmos 4 0.5 1 1 ndb ndb vss vss}
+    M4xb {nmos 4 0.5 1 1 ndb nda vss vss}
+    Mr1n {nmos 10 0.5 4 2 n1a rst n1b vss}
+    Mr1p {pmos 20 0.3 8 2 n1a rst_b n1b vdd}
+    Mr2n {nmos 4 0.5 2 2 n2a rst n2b vss}
+    Mr2p {pmos 8 0.3 4 2 n2a rst_b n2b vdd}
+    Mr4n {nmos 4 0.5 1 1 nda rst ndb vss}
+    Mr4p {pmos 8 0.3 2 2 nda rst_b ndb vdd}
+}
+
+# Input pair dummies: one pair unit with every terminal on vs1
+set ota_dummy {pmos 12 0.3 2 2 vs1 vs1 vs1 vs1}
+
+# Resistors: w, l, upper and lower terminal
+set ota_resistors {
+    Rsx {1 10.7 vsx vss}
+    Rza {1 1.54 n1az n1a}
+    Rzb {1 1.54 n1bz n1b}
+}
+
+# Capacitors: unit side, units along each side, top plate, bottom plate. Cm1 and Co are 2 by 2
+# arrays whose four units come within 0.1% of the schematic's single plate.
+set ota_capacitors {
+    Coa  {24.07 2 outp vss}
+    Cm1a {22.32 2 outp n1az}
+    Cm2a {25.8 1 nda n2a}
+    Cob  {24.07 2 outn vss}
+    Cm1b {22.32 2 outn n1bz}
+    Cm2b {25.8 1 ndb n2b}
+}
+
+# Rows from the bottom up: kind, rail net and groups of units. Units of a group abut, groups
+# stand 1 um apart, and every row is centred on the line between the two halves.
+set ota_rows {
+    {nmos vss {{M3sa M3sa} {Mt2*8 Mbn2 Mt2*7} {M3sb M3sb}}}
+    {nmos vss {{M1sa M1sb} {M2a M2b M2b M2a M2a M2b M2b M2a} {M1sb M1sa}}}
+    {nmos vss {{M4da M4xa} {Mr2n} {Mr1n} {M1la} {Mbn1} {M1lb} {Mr1n} {Mr4n} {M4xb M4db}}}
+    {res vss {{Rza} {Rsx} {Rzb}}}
+    {pmos vs1 {{Mdummy M1a M1b M1b M1a Mdummy}}}
+    {pmos vs1 {{Mdummy M1b M1a M1a M1b Mdummy}}}
+    {pmos vdd {{Mt1*11 Mbp1 Mt1*11}}}
+    {pmos vdd {{Mr1p Mr1p} {Mr2p} {Mbp3 Mbp4 Mbp2 Mbp4 Mbp3} {Mr4p} {Mr2p} {Mr1p Mr1p}}}
+    {pmos vdd {{M2da M2xa M2da M2xa M2da M2xa M2da M2xa M2da M2xa
+                M2xb M2db M2xb M2db M2xb M2db M2xb M2db M2xb M2db}}}
+    {pmos vdd {{M3a*10 M4a*5 M4b*5 M3b*10}}}
+}
+
+# Ports brought to the east edge on the bottom channel
+set ota_ports {inp inn outp outn vcmfb rst rst_b ib_ota1 ib_ota2}
+
+# ---------------------------------------------------------------------------
+# Routing bookkeeping
+# ---------------------------------------------------------------------------
+
+# Record a routing shape and refuse one that comes too near another, or leaves a notch with a
+# shape of its own net
+set claims {}
+proc conflict {layer x1 y1 x2 y2 net} {
+    global claims
+    set space [expr {$layer eq "metal1" ? 0.18 : 0.22}]
+    foreach item $claims {
+        lassign $item l a1 b1 a2 b2 n
+        if {$l ne $layer} continue
+        set dx [expr {max($a1 - $x2, $x1 - $a2)}]
+        set dy [expr {max($b1 - $y2, $y1 - $b2)}]
+        if {$dx >= $space || $dy >= $space} continue
+        # shapes of one net may overlap, but not leave a notch
+        if {$n eq $net && $dx <= 0 && $dy <= 0} continue
+        return $item
+    }
+    return ""
+}
+
+proc claim {layer x1 y1 x2 y2 net} {
+    global claims
+    set item [conflict $layer $x1 $y1 $x2 $y2 $net]
+    if {$item ne ""} {
+        error "ota: $layer of $net at ($x1 $y1 $x2 $y2) runs into [lindex $item 5] at ([lrange $item 1 4])"
+    }
+    lappend claims [list $layer $x1 $y1 $x2 $y2 $net]
+}
+
+proc claim_vline {layer x y1 y2 width net} {
+    set half [expr {$width / 2.0}]
+    claim $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}] $net
+    vline $layer $x $y1 $y2 $width
+}
+
+proc claim_hline {layer x1 x2 y width net} {
+    set half [expr {$width / 2.0}]
+    claim $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}] $net
+    hline $layer $x1 $x2 $y $width
+}
+
+# Step down from one metal to a lower one with each via offset from the last, since Magic does
+# not stack a via on the one below it
+proc stack {x y upper lower} {
+    set step 0.5
+    set position $x
+    for {set level [expr {$upper - 1}]} {$level >= $lower} {incr level -1} {
+        via via$level $position $y
+        if {$level > $lower} {
+            hline metal$level [expr {$position - 0.15}] [expr {$position + $step + 0.15}] $y 0.3
+        }
+        set position [expr {$position + $step}]
+    }
+}
+
+proc expand {names} {
+    set units {}
+    foreach name $names {
+        if {[regexp {^(\w+)\*(\d+)$} $name -> base count]} {
+            for {set k 0} {$k < $count} {incr k} {lappend units $base}
+        } else {
+            lappend units $name
+        }
+    }
+    return $units
+}
+
+cellname create ota
+load ota
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+
+# Generate every unit. Both poly contacts stay, as in the CMFB, and the source and drain vias
+# cover half of each finger so that a gate via fits above them.
+dict set ota_devices Mdummy $ota_dummy
+set unit_serial 0
+set row_index 0
+foreach row $ota_rows {
+    lassign $row kind rail groups
+    set row_groups($row_index) {}
+    foreach group $groups {
+        set members {}
+        foreach name [expand $group] {
+            set unit U[incr unit_serial]
+            if {$kind eq "res"} {
+                lassign [dict get $ota_resistors $name] w l upper lower
+                set bound [device rppd $unit [list w $w l $l bar 0]]
+                set unit_nets($unit) [list $upper $lower]
+            } else {
+                lassign [dict get $ota_devices $name] type w l fingers per drain gate source bulk
+                if {$type ne $kind} {error "ota: $name is no $kind"}
+                if {$bulk ne $rail} {error "ota: $name has its bulk on $bulk, the row on $rail"}
+                set finger_w [expr {double($w) / $fingers}]
+                set bound [device sg13_lv_$kind $unit [list w $finger_w l $l nf $per guard 1 \
+                    conn_gates 1 viagate 0 viasrc 50 viadrn 50]]
+                set unit_nets($unit) [list $drain $gate $source]
+                incr drawn_fingers($name) $per
+            }
+            set unit_kind($unit) $kind
+            set unit_size($unit) [list [width $bound] [height $bound]]
+            lappend members $unit
+        }
+        lappend row_groups($row_index) $members
+    }
+    set row_kind($row_index) $kind
+    set row_rail($row_index) $rail
+    incr row_index
+}
+set row_count $row_index
+
+# Check that every device is drawn with all of its fingers
+dict for {name record} $ota_devices {
+    if {$name eq "Mdummy"} continue
+    set fingers [lindex $record 3]
+    if {![info exists drawn_fingers($name)] || $drawn_fingers($name) != $fingers} {
+        error "ota: $name has $fingers fingers in the schematic and [expr {[info exists drawn_fingers($name)] ? $drawn_fingers($name) : 0}] drawn"
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Channels and tracks
+# ---------------------------------------------------------------------------
+
+# Sort each terminal into a channel. Channel r lies below row r. Drains and sources leave a
+# device downwards on Metal2, gates upwards, and a source on the row's rail takes a Via1 where
+# its line crosses the rail.
+proc channel_add {channel side net} {
+    global channel_nets
+    if {![info exists channel_nets($channel,$side)]} {set channel_nets($channel,$side) {}}
+    if {$net ni $channel_nets($channel,$side)} {lappend channel_nets($channel,$side) $net}
+}
+
+for {set r 0} {$r < $row_count} {incr r} {
+    foreach group $row_groups($r) {
+        foreach unit $group {
+            if {$row_kind($r) eq "res"} {
+                lassign $unit_nets($unit) upper lower
+                channel_add [expr {$r + 1}] lower $upper
+                if {$lower ne $row_rail($r)} {channel_add $r upper $lower}
+            } else {
+                lassign $unit_nets($unit) drain gate source
+                channel_add $r upper $drain
+                if {$source ne $row_rail($r)} {channel_add $r upper $source}
+                channel_add [expr {$r + 1}] lower $gate
+            }
+        }
+    }
+    if {$row_rail($r) ni {vdd vss}} {channel_add $r upper $row_rail($r)}
+}
+foreach net $ota_ports {channel_add 0 extra $net}
+
+# Order each channel's tracks from the bottom up: nets without Metal2, nets that gates reach
+# from below, nets reached from both sides, nets that drains and sources reach from above
+for {set c 0} {$c <= $row_count} {incr c} {
+    foreach side {lower upper extra} {
+        if {![info exists channel_nets($c,$side)]} {set channel_nets($c,$side) {}}
+    }
+    set lower $channel_nets($c,lower)
+    set upper $channel_nets($c,upper)
+    set order {}
+    foreach net $channel_nets($c,extra) {
+        if {$net ni $lower && $net ni $upper} {lappend order $net}
+    }
+    foreach net $lower {if {$net ni $upper} {lappend order $net}}
+    foreach net $lower {if {$net in $upper} {lappend order $net}}
+    foreach net $upper {if {$net ni $lower} {lappend order $net}}
+    set channel_order($c) $order
+}
+
+# ---------------------------------------------------------------------------
+# Placement
+# ---------------------------------------------------------------------------
+
+# Stack rows and channels. A track sits 0.9 um from a row's top ring and from the next row's
+# rail, and no channel is under 3 um, which keeps every well apart.
+set margin 0.9
+set rail_depth 0.8
+set channel_min 3.0
+
+set count [llength $channel_order(0)]
+set y [expr {-$rail_depth - $margin}]
+for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+    set track_at(0,[lindex $channel_order(0) $k]) $y
+    set y [expr {$y - $track_pitch}]
+}
+set ota_bottom [expr {$y + $track_pitch - $margin}]
+
+set row_y(0) 0.0
+for {set r 0} {$r < $row_count} {incr r} {
+    set top 0.0
+    foreach group $row_groups($r) {
+        foreach unit $group {set top [expr {max($top, [lindex $unit_size($unit) 1])}]}
+    }
+    set row_top($r) [expr {$row_y($r) + $top}]
+    set c [expr {$r + 1}]
+    set y [expr {$row_top($r) + $margin}]
+    foreach net $channel_order($c) {
+        set track_at($c,$net) $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set next [expr {$y - $track_pitch + $margin + $rail_depth}]
+    set row_y($c) [expr {max($next, $row_top($r) + $channel_min)}]
+}
+set ota_top [expr {$row_y($row_count) - $rail_depth}]
+
+# Place the units, each row centred on x = 0
+set group_gap 1.0
+set block_left 0.0
+set block_right 0.0
+for {set r 0} {$r < $row_count} {incr r} {
+    set total [expr {$group_gap * ([llength $row_groups($r)] - 1)}]
+    foreach group $row_groups($r) {
+        foreach unit $group {set total [expr {$total + [lindex $unit_size($unit) 0]}]}
+    }
+    set x [expr {-$total / 2.0}]
+    set row_west($r) $x
+    foreach group $row_groups($r) {
+        foreach unit $group {
+            place $unit $x $row_y($r)
+            set unit_x($unit) $x
+            set unit_row($unit) $r
+            set x [expr {$x + [lindex $unit_size($unit) 0]}]
+        }
+        set x [expr {$x + $group_gap}]
+    }
+    set row_east($r) [expr {$x - $group_gap}]
+    set block_left [expr {min($block_left, $row_west($r))}]
+    set block_right [expr {max($block_right, $row_east($r))}]
+}
+
+# ---------------------------------------------------------------------------
+# Device wiring
+# ---------------------------------------------------------------------------
+
+# Bring a Metal2 line from a terminal down (or up) to its net's track in a channel
+proc track_line {x y_from channel net} {
+    global track_at
+    set y $track_at($channel,$net)
+    set end [expr {$y < $y_from ? $y - 0.15 : $y + 0.15}]
+    return [list [expr {$x - 0.1}] [expr {min($y_from, $end)}] [expr {$x + 0.1}] [expr {max($y_from, $end)}]]
+}
+
+proc to_track {x y_from channel net} {
+    global track_at track_points
+    set line [track_line $x $y_from $channel $net]
+    claim metal2 {*}$line $net
+    rect metal2 {*}$line
+    via via2 $x $track_at($channel,$net)
+    lappend track_points($channel,$net) $x
+}
+
+# Drop a Metal2 line from a terminal onto the row's rail
+proc to_rail {x y_from r} {
+    global row_y
+    set y [expr {$row_y($r) - 0.55}]
+    vline metal2 $x $y_from [expr {$y - 0.15}] 0.2
+    via via1 $x $y
+}
+
+# Find the stripes of a unit: drains on even ones, sources on odd ones
+proc stripes {unit} {
+    global unit_size unit_x
+    if {[catch {terminal $unit D0} first]} {
+        set first [terminal $unit D]
+        set second [terminal $unit S]
+    } else {
+        set second [terminal $unit S1]
+    }
+    set x_first [lindex $first 0]
+    set pitch [expr {[lindex $second 0] - $x_first}]
+    if {$pitch <= 0.3} {error "ota: $unit has no finger pitch"}
+    set w [lindex $unit_size($unit) 0]
+    set fingers [expr {round(($w - 2 * ($x_first - $unit_x($unit))) / $pitch)}]
+    set xs {}
+    for {set i 0} {$i <= $fingers} {incr i} {lappend xs [expr {$x_first + $i * $pitch}]}
+    return $xs
+}
+
+# Wire the stripes of every row first, since their places are fixed, then the gates, which may
+# take any gap between two stripes
+foreach pass {stripes gates} {
+    for {set r 0} {$r < $row_count} {incr r} {
+        set rail $row_rail($r)
+        set above [expr {$r + 1}]
+        foreach group $row_groups($r) {
+            foreach unit $group {
+                lassign $unit_size($unit) w h
+                set y0 $row_y($r)
+                if {$row_kind($r) eq "res"} {
+                    lassign $unit_nets($unit) upper lower
+                    if {$pass eq "stripes"} {
+                        lassign [terminal $unit R2] xb yb
+                        if {$lower eq $rail} {
+                            to_rail $xb [expr {$yb + 0.15}] $r
+                        } else {
+                            to_track $xb [expr {$yb + 0.15}] $r $lower
+                        }
+                    } else {
+                        lassign [terminal $unit R1] xt yt
+                        to_track $xt [expr {$yt - 0.15}] $above $upper
+                    }
+                    continue
+                }
+
+                lassign $unit_nets($unit) drain gate source
+                set xs [stripes $unit]
+                if {$pass eq "stripes"} {
+                    set middle [expr {$y0 + $h / 2.0}]
+                    set i 0
+                    foreach x $xs {
+                        set net [expr {$i % 2 == 0 ? $drain : $source}]
+                        if {$net eq $rail} {
+                            to_rail $x $middle $r
+                        } else {
+                            to_track $x $middle $r $net
+                        }
+                        incr i
+                    }
+                    continue
+                }
+
+                # Gate pads on both poly contacts, the via on the upper one
+                set yg [expr {$y0 + $h - 0.37}]
+                set chosen ""
+                for {set i 0} {$i < [llength $xs] - 1 && $chosen eq ""} {incr i} {
+                    set xg [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}]
+                    if {[conflict metal2 {*}[track_line $xg [expr {$yg - 0.15}] $above $gate] $gate] eq ""} {
+                        set chosen $xg
+                    }
+                }
+                if {$chosen eq ""} {error "ota: no free gap for the gate of $unit"}
+                gate_pad $chosen $yg
+                gate_pad $chosen [expr {$y0 + 0.37}]
+                via via1 $chosen $yg
+                to_track $chosen [expr {$yg - 0.15}] $above $gate
+            }
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Rails and bars
+# ---------------------------------------------------------------------------
+
+# Join the guard rings of each row with a Metal1 rail 0.22 um below them, bridged to the rings at
+# the ends of each group. A rail that touched the rings along their length would make the rings
+# wide metal, too near the lower gate straps (M1.e). Rails of vss run west to the vss bar and
+# rails of vdd east to the vdd bar; the pair's vs1 rails reach their track through a Metal2 tap
+# at the west end. Wells are bridged across the gaps between groups (NW.b).
+set bar_width 2.0
+set bar_gap 2.0
+set vss_bar [expr {$block_left - $bar_gap - $bar_width / 2.0}]
+set vdd_bar [expr {$block_right + $bar_gap + $bar_width / 2.0}]
+for {set r 0} {$r < $row_count} {incr r} {
+    set y0 $row_y($r)
+    set left [expr {$row_west($r) - 0.5}]
+    set right [expr {$row_east($r) + 0.5}]
+    switch $row_rail($r) {
+        vss {set left $vss_bar}
+        vdd {set right $vdd_bar}
+        default {
+            set xt [expr {$row_west($r) - 0.6}]
+            via via1 $xt [expr {$y0 - 0.55}]
+            to_track $xt [expr {$y0 - 0.4}] $r $row_rail($r)
+            set left [expr {$xt - 0.3}]
+        }
+    }
+    rect metal1 $left [expr {$y0 - $rail_depth}] $right [expr {$y0 - 0.3}]
+    set previous ""
+    foreach group $row_groups($r) {
+        set west $unit_x([lindex $group 0])
+        set last [lindex $group end]
+        set east [expr {$unit_x($last) + [lindex $unit_size($last) 0]}]
+        foreach x [list $west $east] {
+            rect metal1 [expr {$x - 0.08}] [expr {$y0 - 0.3}] [expr {$x + 0.08}] $y0
+        }
+        set low 1e9
+        foreach unit $group {set low [expr {min($low, [lindex $unit_size($unit) 1])}]}
+        if {$row_kind($r) eq "pmos" && $previous ne ""} {
+            lassign $previous previous_east previous_low
+            rect nwell [expr {$previous_east - 0.5}] [expr {$y0 - 0.46}] [expr {$west + 0.5}] \
+                [expr {$y0 + min($low, $previous_low) + 0.46}]
+        }
+        set previous [list $east $low]
+    }
+}
+
+# The vss bar runs from the bottom strap to the top row, the vdd bar down to the bottom channel
+set strap_y [expr {$ota_bottom - 1.0}]
+rect metal1 [expr {$vss_bar - $bar_width / 2.0}] [expr {$strap_y - 0.5}] \
+    [expr {$vss_bar + $bar_width / 2.0}] [expr {$row_y([expr {$row_count - 1}]) + 0.08}]
+rect metal1 [expr {$vdd_bar - $bar_width / 2.0}] [expr {$track_at(0,[lindex $channel_order(0) end]) + 0.5}] \
+    [expr {$vdd_bar + $bar_width / 2.0}] $row_top([expr {$row_count - 1}])
+
+# ---------------------------------------------------------------------------
+# Capacitors
+# ---------------------------------------------------------------------------
+
+# Stand the a-half capacitors in a column west of the vss bar and the b-half ones east of the
+# vdd bar, mirrored, from the bottom row up. Units of an array are 0.6 um apart, their bottom
+# plates joined across the gaps on Metal5 and their top plates on TopMetal1.
+set cap_reach 3.0
+set cap_gap 2.0
+set unit_gap 0.6
+set y_cap(a) $row_y(0)
+set y_cap(b) $row_y(0)
+set cap_taps {}
+set cap_east 0.0
+foreach {name record} $ota_capacitors {
+    lassign $record side units top bottom
+    set half [expr {[string index $name end] eq "a" ? "a" : "b"}]
+    set plate [expr {$side + 1.2}]
+    set span [expr {$units * $plate + ($units - 1) * $unit_gap}]
+    if {$half eq "a"} {
+        set x_inner [expr {$vss_bar - $bar_width / 2.0 - $cap_reach}]
+        set x_outer [expr {$x_inner - $span}]
+        set x_start $x_outer
+    } else {
+        set x_inner [expr {$vdd_bar + $bar_width / 2.0 + $cap_reach}]
+        set x_outer [expr {$x_inner + $span}]
+        set x_start $x_inner
+    }
+    set y_start $y_cap($half)
+    for {set i 0} {$i < $units} {incr i} {
+        for {set j 0} {$j < $units} {incr j} {
+            set unit X${name}_$i$j
+            capacitor $unit $side 1 1
+            place $unit [expr {$x_start + $i * ($plate + $unit_gap)}] [expr {$y_start + $j * ($plate + $unit_gap)}]
+        }
+    }
+
+    # Join the units across each gap
+    for {set k 1} {$k < $units} {incr k} {
+        set gap_low [expr {$k * ($plate + $unit_gap) - $unit_gap}]
+        for {set m 0} {$m < $units} {incr m} {
+            set centre [expr {$m * ($plate + $unit_gap) + $plate / 2.0}]
+            rect metal5 [expr {$x_start + $gap_low - 0.1}] [expr {$y_start + $centre - 1.0}] \
+                [expr {$x_start + $gap_low + $unit_gap + 0.1}] [expr {$y_start + $centre + 1.0}]
+            rect metal5 [expr {$x_start + $centre - 1.0}] [expr {$y_start + $gap_low - 0.1}] \
+                [expr {$x_start + $centre + 1.0}] [expr {$y_start + $gap_low + $unit_gap + 0.1}]
+            rect metal6 [expr {$x_start + $gap_low - 1.0}] [expr {$y_start + $centre - 1.0}] \
+                [expr {$x_start + $gap_low + $unit_gap + 1.0}] [expr {$y_start + $centre + 1.0}]
+            rect metal6 [expr {$x_start + $centre - 1.0}] [expr {$y_start + $gap_low - 1.0}] \
+                [expr {$x_start + $centre + 1.0}] [expr {$y_start + $gap_low + $unit_gap + 1.0}]
+        }
+    }
+    claim metal5 [expr {min($x_inner, $x_outer)}] $y_start [expr {max($x_inner, $x_outer)}] \
+        [expr {$y_start + $span}] $bottom
+
+    # Taps on the inner edge of the lowest unit, the bottom plate below the top plate
+    set y_low [expr {$y_start + $plate / 2.0 - 2.0}]
+    set y_high [expr {$y_start + $plate / 2.0 + 2.0}]
+    if {$half eq "b"} {
+        set y_low [expr {$y_low - 1.0}]
+        set y_high [expr {$y_high - 1.0}]
+    }
+    lappend cap_taps [list $name $half $x_inner $y_low bottom $bottom] \
+        [list $name $half $x_inner $y_high top $top]
+    set y_cap($half) [expr {$y_start + $span + $cap_gap}]
+    set cap_east [expr {max($cap_east, $x_outer)}]
+}
+
+# ---------------------------------------------------------------------------
+# Columns
+# ---------------------------------------------------------------------------
+
+# Every net on tracks in more than one channel, or at a capacitor, gets one Metal4 column with
+# a Via3 on each of its tracks. A column stands near the middle of its terminals on a 0.6 um grid
+# and keeps 0.45 um from the net's Via2s, so that no via lands on another.
+set nets {}
+foreach key [array names track_at] {
+    lassign [split $key ,] c net
+    if {$net ni $nets} {lappend nets $net}
+    lappend net_channels($net) $c
+}
+foreach tap $cap_taps {
+    set net [lindex $tap 5]
+    if {$net ni {vss}} {lappend net_taps($net) $tap}
+}
+
+foreach net [lsort $nets] {
+    set points {}
+    set ys {}
+    foreach c $net_channels($net) {
+        if {[info exists track_points($c,$net)]} {
+            set points [concat $points $track_points($c,$net)]
+        }
+        lappend ys $track_at($c,$net)
+    }
+    set tap_ys {}
+    if {[info exists net_taps($net)]} {
+        foreach tap $net_taps($net) {lappend tap_ys [lindex $tap 3]}
+    }
+    if {[llength $ys] < 2 && [llength $tap_ys] == 0} continue
+    if {[llength $points] == 0} {set points [list 0.0]}
+    set points [lsort -real $points]
+    set centre [lindex $points [expr {[llength $points] / 2}]]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys {*}$tap_ys] - 0.15}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys {*}$tap_ys] + 0.15}]
+    set found ""
+    for {set k 0} {$k < 400 && $found eq ""} {incr k} {
+        set step [expr {($k + 1) / 2 * ($k % 2 ? 1 : -1)}]
+        set x [expr {round($centre / $track_pitch + $step) * $track_pitch}]
+        set clear 1
+        foreach p $points {if {abs($p - $x) < 0.45} {set clear 0}}
+        foreach item $claims {
+            lassign $item l a1 b1 a2 b2 n
+            if {$l eq "metal4" && $n ne $net && $x - 0.15 < $a2 + 0.21 && $a1 < $x + 0.36 &&
+                $y1 < $b2 + 0.21 && $b1 < $y2 + 0.21} {set clear 0}
+        }
+        if {$clear} {set found $x}
+    }
+    if {$found eq ""} {error "ota: no room for the column of $net"}
+    claim_vline metal4 $found $y1 $y2 $track_width $net
+    foreach y $ys {via via3 $found $y}
+    foreach c $net_channels($net) {lappend track_points($c,$net) $found}
+    set column_x($net) $found
+}
+
+# Bring each capacitor plate to its column on Metal5: the bottom plate through a Metal5 tab, the
+# top plate through a TopMetal1 strap and a TopVia1 onto a Metal5 island 0.6 um off the plate.
+# The bottom plates on vss step down to Metal1 instead: on the vss bar in the west, and in the
+# east on a Metal4 line down to the bottom strap.
+set vss_drop [expr {$vdd_bar + $bar_width / 2.0 + 1.2}]
+foreach tap $cap_taps {
+    lassign $tap name half x_edge y plate net
+    set sign [expr {$half eq "a" ? 1 : -1}]
+    if {$net eq "vss"} {
+        set x_end [expr {$half eq "a" ? $vss_bar - 0.9 : $vss_drop}]
+    } else {
+        set x_end $column_x($net)
+    }
+    if {$plate eq "bottom"} {
+        claim_hline metal5 [expr {$x_edge - $sign * 0.5}] [expr {$x_end + $sign * 0.15}] $y 0.5 $net
+    } else {
+        rect metal6 [expr {$x_edge - $sign * 1.8}] [expr {$y - 1.0}] [expr {$x_edge + $sign * 1.7}] [expr {$y + 1.0}]
+        via via5 [expr {$x_edge + $sign * 0.91}] $y 0.62
+        claim_hline metal5 [expr {$x_edge + $sign * 0.6}] [expr {$x_end + $sign * 0.15}] $y 0.62 $net
+    }
+    if {$net ne "vss"} {
+        via via4 $x_end $y
+    } elseif {$half eq "a"} {
+        stack $x_end $y 5 1
+    } else {
+        via via4 $x_end $y
+        claim_vline metal4 $x_end [expr {$y + 0.15}] [expr {$strap_y - 0.15}] $track_width vss
+        stack $x_end $strap_y 4 1
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Tracks, straps and ports
+# ---------------------------------------------------------------------------
+
+# Bring the ports to the east edge on the bottom channel, under the capacitors
+set ota_east [expr {$cap_east + 2.0}]
+foreach net $ota_ports {
+    lappend track_points(0,$net) $ota_east
+    set port_y($net) $track_at(0,$net)
+}
+
+foreach key [array names track_at] {
+    lassign [split $key ,] c net
+    if {![info exists track_points($key)]} {
+        error "ota: the track of $net in channel $c reaches nothing"
+    }
+    set xs $track_points($key)
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    claim_hline metal3 $x1 $x2 $track_at($key) $track_width $net
+}
+
+# The bottom strap carries vss east to the edge
+rect metal1 [expr {$vss_bar - $bar_width / 2.0}] [expr {$strap_y - 0.5}] $ota_east [expr {$strap_y + 0.5}]
+
+# Label the ports
+foreach net $ota_ports {
+    pin $net metal3 [expr {$ota_east - 0.1}] $port_y($net)
+}
+pin vss metal1 [expr {$ota_east - 0.2}] $strap_y
+pin vdd metal1 $vdd_bar [expr {$row_top([expr {$row_count - 1}]) - 0.2}]
+
+select top cell
+puts "ota: $unit_serial units in $row_count rows, [array size column_x] columns, block [format %.1f [expr {$block_right - $block_left}]] um wide and [format %.1f [expr {$ota_top - $ota_bottom}]] um tall"
+gds write $outdir/ota.gds
+
+# ---------------------------------------------------------------------------
+# Core
+# ---------------------------------------------------------------------------
+
+# The OTA at the origin and the CMFB east of it, its vss rail level with the OTA's lowest row.
+# OTA ports leave the OTA's east edge on Metal3 and climb to the CMFB's pins on Metal4 columns
+# in the gap. outn reaches the CMFB's east end under it.
+load cmfb
+select top cell
+lassign [box values] cmfb_x1 cmfb_y1 cmfb_x2 cmfb_y2
+set core_gap 6.0
+set cmfb_dx [expr {$ota_east + $core_gap - $cmfb_x1}]
+set cmfb_dy $row_y(0)
 
 cellname create core
 load core
 box 0um 0um 0um 0um
-getcell cmfb
+getcell ota child 0 0
+box [um $cmfb_dx] [um $cmfb_dy] [um $cmfb_dx] [um $cmfb_dy]
+getcell cmfb child 0 0
+
+proc cmfb_point {net} {
+    global pin_point cmfb_dx cmfb_dy
+    lassign $pin_point(cmfb,$net) x y
+    return [list [expr {$x + $cmfb_dx}] [expr {$y + $cmfb_dy}]]
+}
+
+# Shared nets: OTA port, CMFB pin, column in the gap
+set core_links {outp outp rst p1 rst_b p1b outn outn}
+set x [expr {$ota_east + 1.0}]
+foreach {ota_net cmfb_net} $core_links {
+    set y_from $port_y($ota_net)
+    lassign [cmfb_point $cmfb_net] xp yp
+    hline metal3 [expr {$ota_east - 0.3}] [expr {$x + 0.3}] $y_from $track_width
+    if {$cmfb_net eq "outn"} {
+        # under the CMFB to its east end, then up to the pin
+        set y_under [expr {min($y_from, $cmfb_dy + $cmfb_y1 - 1.5)}]
+        set x_east [expr {$xp + 1.2}]
+        if {$y_under < $y_from - 0.01} {
+            vline metal4 $x $y_from [expr {$y_under - 0.15}] $track_width
+            via via3 $x $y_under
+        }
+        hline metal3 [expr {$x - 0.3}] [expr {$x_east + 0.3}] $y_under $track_width
+        via via3 $x_east $y_under
+        vline metal4 $x_east [expr {$y_under - 0.15}] [expr {$yp + 0.15}] $track_width
+        via via3 $x_east $yp
+        hline metal3 [expr {$xp - 0.1}] [expr {$x_east + 0.3}] $yp $track_width
+    } else {
+        via via3 $x $y_from
+        vline metal4 $x [expr {min($y_from, $yp) - 0.15}] [expr {max($y_from, $yp) + 0.15}] $track_width
+        via via3 $x $yp
+        hline metal3 [expr {$x - 0.3}] [expr {$xp + 0.1}] $yp $track_width
+    }
+    set x [expr {$x + $track_pitch}]
+}
+
+# Supplies: the OTA's bottom strap to the CMFB's vss rail, the vdd bar to its vdd rail
+lassign [cmfb_point vss] xs ys
+rect metal1 [expr {$ota_east - 0.5}] [expr {$strap_y - 0.5}] [expr {$xs - 1.5}] [expr {$strap_y + 0.5}]
+rect metal1 [expr {$xs - 2.5}] [expr {$strap_y - 0.5}] [expr {$xs - 1.5}] [expr {$ys + 0.25}]
+rect metal1 [expr {$xs - 2.5}] [expr {$ys - 0.25}] [expr {$xs + 0.1}] [expr {$ys + 0.25}]
+lassign [cmfb_point vdd] xd yd
+rect metal1 $vdd_bar [expr {$yd - 0.25}] [expr {$xd + 0.1}] [expr {$yd + 0.25}]
+
+# Label the ports in their order: OTA nets at the OTA's east edge, CMFB nets at its pins
+lassign [cmfb_point vdd] xd yd
+set core_ports [list vdd [list metal1 $vdd_bar $yd] vss [list metal1 [expr {$xs - 2.0}] $strap_y]]
+foreach {net ota_net} {inp inp inn inn outp outp outn outn} {
+    lappend core_ports $net [list metal3 [expr {$ota_east - 0.1}] $port_y($ota_net)]
+}
+lappend core_ports vcmfb [concat metal3 [cmfb_point vcmfb]]
+lappend core_ports vcmfb_sink [list metal3 [expr {$ota_east - 0.1}] $port_y(vcmfb)]
+lappend core_ports vcm [concat metal3 [cmfb_point vcm]]
+foreach net {ib_ota1 ib_ota2} {
+    lappend core_ports $net [list metal3 [expr {$ota_east - 0.1}] $port_y($net)]
+}
+foreach net {ib_cmfb p1 p1b p2 p2b} {
+    lappend core_ports $net [concat metal3 [cmfb_point $net]]
+}
+foreach {net place} $core_ports {
+    pin $net {*}$place
+}
+
 select top cell
-puts "core: cmfb placed"
+puts "core: ota and cmfb placed, [expr {[llength $core_links] / 2}] nets joined"
 gds write $outdir/core.gds
 quit -noprompt
