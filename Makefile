@@ -5,7 +5,7 @@ CONFIG := signoff/comdaf.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := $(basename $(notdir $(wildcard cells/*.cir)))
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
 PYTHON ?= python3
 
 # map the short corner names onto the locked ones
@@ -28,10 +28,14 @@ cells/%.sch cells/%.sym: cells/%.cir tools/mksch.py
 
 netlist: $(NETLISTS)
 
+# XSCHEM_USER_LIBRARY_PATH lets a schematic such as core.sch find the leaf symbols in cells/
 build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/netlist $< >build/netlist/$*.log 2>&1
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/netlist $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
+
+# core.sch is drawn by hand and holds the OTA and CMFB leaves
+build/netlist/core.spice: cells/ota.sch cells/ota.sym cells/cmfb.sch cells/cmfb.sym
 
 sim: netlist
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) settle --corner $$corner --samples 0 || exit 1; done
@@ -65,6 +69,7 @@ layout:
 	@for cell in cmfb ota core; do \
 	  test -s build/layout/$$cell.gds || { echo "magic wrote no $$cell.gds"; tail -20 build/layout/magic.log; exit 1; }; \
 	done
+	$(PYTHON) layout/extblock.py build/layout/ota.gds build/layout/core.gds
 
 kitrules:
 	$(PYTHON) tools/kitrules.py build/layout/core.gds --top core

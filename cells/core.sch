@@ -1,0 +1,72 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {core: OTA and CMFB as drawn, the common-mode loop open between vcmfb and vcmfb_sink} 0 -120 0 0 0.4 0.4 {}
+T {the level above joins vcmfb to vcmfb_sink} 0 -80 0 0 0.25 0.25 {layer=8}
+C {iopin.sym} 0 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 0 40 0 0 {name=p2 lab=vss}
+C {ipin.sym} 0 120 0 0 {name=p3 lab=inp}
+C {ipin.sym} 0 160 0 0 {name=p4 lab=inn}
+C {opin.sym} 1400 200 0 0 {name=p5 lab=outp}
+C {opin.sym} 1400 240 0 0 {name=p6 lab=outn}
+C {opin.sym} 1400 320 0 0 {name=p7 lab=vcmfb}
+C {ipin.sym} 0 360 0 0 {name=p8 lab=vcmfb_sink}
+C {ipin.sym} 0 680 0 0 {name=p9 lab=vcm}
+C {ipin.sym} 0 240 0 0 {name=p10 lab=ib_ota1}
+C {ipin.sym} 0 280 0 0 {name=p11 lab=ib_ota2}
+C {ipin.sym} 0 720 0 0 {name=p12 lab=ib_cmfb}
+C {ipin.sym} 0 440 0 0 {name=p13 lab=p1}
+C {ipin.sym} 0 480 0 0 {name=p14 lab=p1b}
+C {ipin.sym} 0 520 0 0 {name=p15 lab=p2}
+C {ipin.sym} 0 560 0 0 {name=p16 lab=p2b}
+T {OTA (rst and rst_b on p1 and p1b)} 360 60 0 0 0.3 0.3 {}
+C {ota.sym} 500 120 0 0 {name=xota}
+N 360 120 400 120 {lab=vdd}
+C {lab_pin.sym} 360 120 0 0 {name=l1 sig_type=std_logic lab=vdd}
+N 360 140 400 140 {lab=vss}
+C {lab_pin.sym} 360 140 0 0 {name=l2 sig_type=std_logic lab=vss}
+N 360 160 400 160 {lab=inp}
+C {lab_pin.sym} 360 160 0 0 {name=l3 sig_type=std_logic lab=inp}
+N 360 180 400 180 {lab=inn}
+C {lab_pin.sym} 360 180 0 0 {name=l4 sig_type=std_logic lab=inn}
+N 360 200 400 200 {lab=outp}
+C {lab_pin.sym} 360 200 0 0 {name=l5 sig_type=std_logic lab=outp}
+N 360 220 400 220 {lab=outn}
+C {lab_pin.sym} 360 220 0 0 {name=l6 sig_type=std_logic lab=outn}
+N 360 240 400 240 {lab=vcmfb_sink}
+C {lab_pin.sym} 360 240 0 0 {name=l7 sig_type=std_logic lab=vcmfb_sink}
+N 360 260 400 260 {lab=p1}
+C {lab_pin.sym} 360 260 0 0 {name=l8 sig_type=std_logic lab=p1}
+N 360 280 400 280 {lab=p1b}
+C {lab_pin.sym} 360 280 0 0 {name=l9 sig_type=std_logic lab=p1b}
+N 360 300 400 300 {lab=ib_ota1}
+C {lab_pin.sym} 360 300 0 0 {name=l10 sig_type=std_logic lab=ib_ota1}
+N 360 320 400 320 {lab=ib_ota2}
+C {lab_pin.sym} 360 320 0 0 {name=l11 sig_type=std_logic lab=ib_ota2}
+T {CMFB} 860 380 0 0 0.3 0.3 {}
+C {cmfb.sym} 1000 440 0 0 {name=xcmfb}
+N 860 440 900 440 {lab=vdd}
+C {lab_pin.sym} 860 440 0 0 {name=l12 sig_type=std_logic lab=vdd}
+N 860 460 900 460 {lab=vss}
+C {lab_pin.sym} 860 460 0 0 {name=l13 sig_type=std_logic lab=vss}
+N 860 480 900 480 {lab=outp}
+C {lab_pin.sym} 860 480 0 0 {name=l14 sig_type=std_logic lab=outp}
+N 860 500 900 500 {lab=outn}
+C {lab_pin.sym} 860 500 0 0 {name=l15 sig_type=std_logic lab=outn}
+N 860 520 900 520 {lab=vcmfb}
+C {lab_pin.sym} 860 520 0 0 {name=l16 sig_type=std_logic lab=vcmfb}
+N 860 540 900 540 {lab=vcm}
+C {lab_pin.sym} 860 540 0 0 {name=l17 sig_type=std_logic lab=vcm}
+N 860 560 900 560 {lab=ib_cmfb}
+C {lab_pin.sym} 860 560 0 0 {name=l18 sig_type=std_logic lab=ib_cmfb}
+N 860 580 900 580 {lab=p1}
+C {lab_pin.sym} 860 580 0 0 {name=l19 sig_type=std_logic lab=p1}
+N 860 600 900 600 {lab=p1b}
+C {lab_pin.sym} 860 600 0 0 {name=l20 sig_type=std_logic lab=p1b}
+N 860 620 900 620 {lab=p2}
+C {lab_pin.sym} 860 620 0 0 {name=l21 sig_type=std_logic lab=p2}
+N 860 640 900 640 {lab=p2b}
+C {lab_pin.sym} 860 640 0 0 {name=l22 sig_type=std_logic lab=p2b}
