@@ -17,7 +17,7 @@ else
   CORNERS := $(CORNER)
 endif
 
-.PHONY: all netlist schematics sim corners mismatch trim trimcodes test noise layout kitrules extract postsim model datasheet clean
+.PHONY: all netlist schematics sim corners mismatch trim trimcodes test noise layout kitrules picture extract postsim model datasheet clean
 
 all: netlist
 
@@ -73,6 +73,10 @@ layout:
 
 kitrules:
 	$(PYTHON) tools/kitrules.py build/layout/core.gds --top core
+
+# doc/core_layout.png is written by this target from the GDS of make layout
+picture:
+	klayout -zz -r layout/render.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -rd width=900
 
 noise extract postsim model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
