@@ -86,26 +86,36 @@ foreach target 0.5 -0.5
   set gain_$side = $&gain_db
 end
 
-* figures
-echo "gain_plus_db = $gain_plus"
-echo "gain_minus_db = $gain_minus"
-let worst = $gain_plus
-if $gain_minus lt $gain_plus
-  let worst = $gain_minus
+* figures, each only where both signs gave their values
+if $?gain_plus & $?gain_minus
+  echo "gain_plus_db = $gain_plus"
+  echo "gain_minus_db = $gain_minus"
+  let worst = $gain_plus
+  if $gain_minus lt $gain_plus
+    let worst = $gain_minus
+  end
+  echo "gain_db = $&worst"
+else
+  echo "gain: a sign has no value"
 end
-echo "gain_db = $&worst"
-echo "vid_plus_mv = $vid_plus"
-echo "vid_minus_mv = $vid_minus"
-let servo = $vod_err_plus
-if $vod_err_minus gt servo
-  let servo = $vod_err_minus
+if $?vid_plus & $?vid_minus
+  echo "vid_plus_mv = $vid_plus"
+  echo "vid_minus_mv = $vid_minus"
 end
-if $vocm_err_plus gt servo
-  let servo = $vocm_err_plus
+if $?vod_err_plus & $?vod_err_minus & $?vocm_err_plus & $?vocm_err_minus
+  let servo = $vod_err_plus
+  if $vod_err_minus gt servo
+    let servo = $vod_err_minus
+  end
+  if $vocm_err_plus gt servo
+    let servo = $vocm_err_plus
+  end
+  if $vocm_err_minus gt servo
+    let servo = $vocm_err_minus
+  end
+  echo "servo_err_mv = $&servo"
+else
+  echo "servo: a sign has no operating point"
 end
-if $vocm_err_minus gt servo
-  let servo = $vocm_err_minus
-end
-echo "servo_err_mv = $&servo"
 .endc
 .end
