@@ -21,13 +21,15 @@ and a constant-gm bias with a 4-bit rppd trim feeds the OTA. It is meant to sett
 ```
 
 This is a first cut on transistors. It does its job at the typical corner and is not yet closed
-at every corner or drawn. What is still open is listed in signoff/pending, which CI prints.
+at every corner. The core (OTA and CMFB) is drawn, and the sample-and-hold benches still run on
+the schematics. What is still open is listed in signoff/pending, which CI prints.
 
 ## Results
 
 Every figure below is from the schematic (xschem leaves netlisted with estimated wire loads),
 simulated with ngspice 45 by `signoff run signoff/comdaf.toml` on the commit that carries this
-table. None is from an extracted layout, because the core is not drawn yet. The noise is an estimate from `.noise` in the frozen hold configuration plus the sampled
+table. None is from an extracted layout, because the sample-and-hold benches still run on the
+schematics. The noise is an estimate from `.noise` in the frozen hold configuration plus the sampled
 kT/C, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | Worst corner | Status |
@@ -76,15 +78,16 @@ corners, ff runs ff_cold).
 
 | Target | What it does |
 |---|---|
-| `make netlist` | types out cells/*.sch and *.sym from cells/*.cir and netlists them into build/netlist |
+| `make netlist` | types out cells/*.sch and *.sym from cells/*.cir and netlists them, and the hand-drawn cells/core.sch, into build/netlist |
 | `make sim CORNER=tt` | settle bench at a corner |
 | `make corners` | every transistor bench at the four corners |
 | `make mismatch` | settle bench at tt with the ten mismatch samples |
 | `make trim CORNER=ss` | trim bench at a corner |
 | `make trimcodes` | reruns the trim bench at tt, ss_hot and ff_cold and rewrites spice/trim_codes.spice |
 | `make test` | every test and the whole sign-off |
-| `make layout` | draws the core with layout/core.tcl in Magic and writes build/layout/cmfb.gds and build/layout/core.gds |
+| `make layout` | draws the core with layout/core.tcl in Magic, writes build/layout/cmfb.gds, ota.gds and core.gds, and adds the rppd layers that Magic leaves out (layout/extblock.py) |
 | `make kitrules` | checks LU.b and the wide-metal spacings on build/layout/core.gds with tools/kitrules.py |
+| `make picture` | renders doc/core_layout.png from build/layout/core.gds with KLayout (layout/render.py) |
 | `make noise`, `make extract postsim`, `make model datasheet` | not built yet: each stops with an error |
 
 ## Design
@@ -116,8 +119,84 @@ doc/failures.md keeps each design failure met so far, with its cause and fix.
 
 The OTA and the CMFB form the cell `core`, which layout/core.tcl draws in Magic from the PDK's
 device generators, with every strap and via placed by the script and no router. Each block's
-sizes stand at the top of its part of the script. Only the CMFB is drawn so far, and `core` holds
-it alone.
+sizes stand at the top of its part of the script. The picture doc/core_layout.png is made by
+`make picture`.
+
+![core layout](doc/core_layout.png)
+
+### OTA
+
+Every OTA transistor is drawn as equal units of its fingers, each unit a generator cell with
+its own guard ring, and units of one size abut. The rows, from the bottom up, hold the
+third-stage sinks and the second-stage tail, the second-stage pair with the first-stage sensors,
+the first-stage loads with the DFC loads and the NMOS resets, the three rppd, the input pair in
+two rows, the tail mirror, the bias mirrors with the PMOS resets, the second-stage loads, and
+the third stage with the DFC block. The a half stands west of the centre line and the b half is
+its mirror image.
+
+| Devices | Arrangement |
+|---|---|
+| M1a, M1b | 2 by 4 units of 2 fingers in two rows, common centroid (D A B B A D over D B A A B D), a dummy unit tied to vs1 at each end |
+| M2a, M2b | A B B A A B B A in one row |
+| Mt1 and Mbp1, Mt2 and Mbn2 | the reference unit among the 1-finger tail units |
+| Mbp2, Mbp3, Mbp4 | Mbp3 Mbp4 Mbp2 Mbp4 Mbp3 |
+| M2da, M2xa and their b twins | diode and cross-coupled units alternating within each half |
+| M1la, Mbn1, M1lb; M4 loads | reference between the two loads; diode and cross-coupled loads side by side |
+| Cm1a, Coa and twins | 2 by 2 arrays of cap_cmim units in a column on the outer side of each half |
+
+Drains and sources leave each unit downwards on Metal2 to a Metal3 track in the channel below
+the row, and gates leave upwards to a track in the channel above. A source on the row's
+supply takes a Via1 where its line crosses the Metal1 rail under the row, which runs 0.22 um
+below the guard rings and is bridged to them at the ends of each group. Every net on tracks in
+more than one channel has one Metal4 column. The capacitor plates reach their columns on
+Metal5, the bottom plate through a tab and the top plate through a TopMetal1 strap and TopVia1.
+The vss rails run to a Metal1 bar on the west side and a strap under the OTA, the vdd rails to a
+bar on the east side. The script refuses a routing shape that comes within 0.22 um of a shape of
+another net, and a device whose drawn fingers differ from the schematic.
+
+Magic writes rppd without its EXTBlock (111/0) and without pSD over the resistor, and without
+them the resistor is no device. layout/extblock.py adds both to the GDS.
+
+Cm1 and Co exceed the 30 um side of a cap_cmim unit, so each is drawn as four units. The units
+come within 0.1% of the schematic's single plate.
+
+| Capacitor | Schematic | Drawn |
+|---|---|---|
+| Cm1a, Cm1b | 44.7 um square, 3.004 pF | 4 units of 22.32 um square, 3.003 pF |
+| Coa, Cob | 48.2 um square, 3.493 pF | 4 units of 24.07 um square, 3.492 pF |
+| Cm2a, Cm2b | 25.8 um square | one unit, as in the schematic |
+
+### Core
+
+cells/core.sch is drawn by hand and instantiates the ota and cmfb symbols. The CMFB stands east
+of the OTA, and the OTA's outputs and its rst and rst_b (the phases p1 and p1b) climb to the
+CMFB's pins on Metal4 columns in the gap between them. Every port is labelled in the top cell.
+
+| Port | Layer | Connects |
+|---|---|---|
+| vdd, vss | Metal1 | OTA vdd bar, OTA vss strap, both joined to the CMFB's rails |
+| inp, inn, ib_ota1, ib_ota2 | Metal3 | OTA ports at its east edge |
+| outp, outn | Metal3 | OTA outputs, joined to the CMFB's sense inputs |
+| vcmfb | Metal3 | CMFB output (sense-capacitor node) |
+| vcmfb_sink | Metal3 | OTA third-stage sink gates |
+| vcm, ib_cmfb, p2, p2b | Metal3 | CMFB pins |
+| p1, p1b | Metal3 | CMFB pins, and the OTA's rst and rst_b |
+
+vcmfb and vcmfb_sink are two nets in `core`. The level above joins them, so that a loop bench
+can break the common-mode loop between them.
+
+signoff/core.toml holds the drawn core to the specification's core rows. Its gain bench
+(benches/core_gain.sp) feeds the core from 10 uA bench sources in place of the bias cell,
+holds the outputs at 0.85 V and 0.35 V (and the reverse) with DC servos made of 1e12 H
+inductors, puts the CMFB in its hold state, and prints gain_db at 100 Hz, the worse of the two
+signs. The servo's largest error is a figure with a row of its own.
+
+For LVS the OTA and CMFB schematics must lose their cwire wire loads, which LVS refuses as ideal
+elements, and the OTA's schematic should list Cm1 and Co as the drawn units (4 units each, as in
+the table above). Until then LVS of the core fails on the wire loads, and the match is shown on
+copies of the two schematics without them.
+
+### CMFB
 
 The CMFB's switches stand in two rows, each NMOS under the PMOS of its transmission gate, and the
 outn half is the mirror image of the outp half about the sink-gate reference. Every transistor
@@ -125,9 +204,8 @@ has the generator's guard ring as its substrate or well tie, and the rings of a 
 joined by Metal1 rails. Drains and sources run on Metal2 from the NMOS to the PMOS, gates run on
 Metal2 to their phase tracks, and every net is a Metal3 track. The four cap_cmim stand in one row
 above, and each plate comes down to its track on Metal4, the bottom plate through a Metal5 tab and
-the top plate through a TopMetal1 strap and TopVia1. The layout draws the sink-gate reference at
-w = 0.84 um and l = 1 um. It has no error in the PDK's DRC decks, matches a CMFB netlist with that
-reference in LVS, and passes tools/kitrules.py.
+the top plate through a TopMetal1 strap and TopVia1. The sink-gate reference is drawn at its
+schematic size, w = 1.66 um and l = 2 um.
 
 | CMFB port | Layer | Place |
 |---|---|---|
