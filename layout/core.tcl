@@ -887,13 +887,26 @@ foreach {name record} $ota_capacitors {
     claim metal5 [expr {min($x_inner, $x_outer)}] $y_start [expr {max($x_inner, $x_outer)}] \
         [expr {$y_start + $span}] $bottom
 
-    # Taps on the inner edge of the lowest unit, the bottom plate below the top plate
-    set y_low [expr {$y_start + $plate / 2.0 - 2.0}]
-    set y_high [expr {$y_start + $plate / 2.0 + 2.0}]
-    if {$half eq "b"} {
-        set y_low [expr {$y_low - 1.0}]
-        set y_high [expr {$y_high - 1.0}]
+    # Taps on the inner edge, at the middle of the two channels nearest the array's centre, so
+    # that no Metal5 line runs over a transistor row. The b half's lines sit 1 um above the a
+    # half's, which keeps the two apart where they share a channel.
+    set offset [expr {$half eq "a" ? -0.5 : 0.5}]
+    set centre [expr {$y_start + $span / 2.0}]
+    set candidates {}
+    for {set c 1} {$c <= $row_count} {incr c} {
+        set y [expr {($row_top([expr {$c - 1}]) + $row_y($c) - $rail_depth) / 2.0 + $offset}]
+        for {set j 0} {$j < $units} {incr j} {
+            set low [expr {$y_start + $j * ($plate + $unit_gap)}]
+            if {$y > $low + 2.0 && $y < $low + $plate - 2.0} {
+                lappend candidates [list [expr {abs($y - $centre)}] $y]
+            }
+        }
     }
+    if {[llength $candidates] < 2} {error "ota: $name spans fewer than two channels"}
+    set candidates [lsort -real -index 0 $candidates]
+    set y_low [lindex $candidates 0 1]
+    set y_high [lindex $candidates 1 1]
+    if {$y_low > $y_high} {lassign [list $y_high $y_low] y_low y_high}
     lappend cap_taps [list $name $half $x_inner $y_low bottom $bottom] \
         [list $name $half $x_inner $y_high top $top]
     set y_cap($half) [expr {$y_start + $span + $cap_gap}]
@@ -978,6 +991,11 @@ foreach tap $cap_taps {
         claim_hline metal5 [expr {$x_edge + $sign * 0.6}] [expr {$x_end + $sign * 0.15}] $y 0.62 $net
     }
     if {$net ne "vss"} {
+        foreach c $net_channels($net) {
+            if {abs($track_at($c,$net) - $y) < 0.45} {
+                error "ota: the tap of $name lands on a Via3 of its column"
+            }
+        }
         via via4 $x_end $y
     } elseif {$half eq "a"} {
         stack $x_end $y 5 1
