@@ -352,8 +352,7 @@ gds write $outdir/cmfb.gds
 # OTA
 # ---------------------------------------------------------------------------
 
-# OTA sizes as in the schematic: kind, total w, l, fingers, fingers in each drawn unit, then
-# drain, gate, source and bulk. Every device is drawn as equal units of its fingers.
+# OTA sizes: kind, total w, l, fingers, fingers per drawn unit, drain, gate, source, bulk
 set ota_devices {
     Mbp1 {pmos 5 0.5 1 1 ib_ota1 ib_ota1 vdd vdd}
     Mt1  {pmos 110 0.5 22 1 vs1 ib_ota1 vdd vdd}
@@ -393,7 +392,7 @@ set ota_devices {
     Mr4p {pmos 8 0.3 2 2 nda rst_b ndb vdd}
 }
 
-# Input pair dummies: one pair unit with every terminal on vs1
+# Input pair dummy unit, tied to vs1
 set ota_dummy {pmos 12 0.3 2 2 vs1 vs1 vs1 vs1}
 
 # Resistors: w, l, upper and lower terminal
@@ -403,8 +402,8 @@ set ota_resistors {
     Rzb {1 1.54 n1bz n1b}
 }
 
-# Capacitors: unit side, units along each side, top plate, bottom plate. Cm1 and Co are 2 by 2
-# arrays whose four units come within 0.1% of the schematic's single plate.
+# Capacitors: unit side, units along a side, top plate, bottom plate. Cm1 and Co are 2 by 2
+# arrays within 0.1% of the schematic's single plate.
 set ota_capacitors {
     Coa  {24.07 2 outp vss}
     Cm1a {22.32 2 outp n1az}
@@ -414,8 +413,7 @@ set ota_capacitors {
     Cm2b {25.8 1 ndb n2b}
 }
 
-# Rows from the bottom up: kind, rail net and groups of units. Units of a group abut, groups
-# stand 1 um apart, and every row is centred on the line between the two halves.
+# Rows from the bottom up: kind, rail and groups of abutting units
 set ota_rows {
     {nmos vss {{M3sa M3sa} {Mt2*8 Mbn2 Mt2*7} {M3sb M3sb}}}
     {nmos vss {{M1sa M1sb} {M2a M2b M2b M2a M2a M2b M2b M2a} {M1sb M1sa}}}
@@ -430,15 +428,14 @@ set ota_rows {
     {pmos vdd {{M3a*10 M4a*5 M4b*5 M3b*10}}}
 }
 
-# Ports brought to the east edge on the bottom channel
+# Ports at the east edge
 set ota_ports {inp inn outp outn vcmfb rst rst_b ib_ota1 ib_ota2}
 
 # ---------------------------------------------------------------------------
 # Routing bookkeeping
 # ---------------------------------------------------------------------------
 
-# Record a routing shape and refuse one that comes too near another, or leaves a notch with a
-# shape of its own net
+# Refuse a routing shape too near another net's, or leaving a notch with its own
 set claims {}
 proc conflict {layer x1 y1 x2 y2 net} {
     global claims
@@ -449,7 +446,6 @@ proc conflict {layer x1 y1 x2 y2 net} {
         set dx [expr {max($a1 - $x2, $x1 - $a2)}]
         set dy [expr {max($b1 - $y2, $y1 - $b2)}]
         if {$dx >= $space || $dy >= $space} continue
-        # shapes of one net may overlap, but not leave a notch
         if {$n eq $net && $dx <= 0 && $dy <= 0} continue
         return $item
     }
@@ -477,8 +473,8 @@ proc claim_hline {layer x1 x2 y width net} {
     hline $layer $x1 $x2 $y $width
 }
 
-# Step down from one metal to a lower one with each via offset from the last, since Magic does
-# not stack a via on the one below it
+# Step down between metals. Each via is offset from the last, since Magic does not stack a via
+# on the one below it.
 proc stack {x y upper lower} {
     set step 0.5
     set position $x
@@ -510,8 +506,8 @@ load ota
 # Devices
 # ---------------------------------------------------------------------------
 
-# Generate every unit. Both poly contacts stay, as in the CMFB, and the source and drain vias
-# cover half of each finger so that a gate via fits above them.
+# Generate the units. Both poly contacts stay, as in the CMFB, and the source and drain vias
+# cover half of each finger so that a gate via fits above them (M2.b).
 dict set ota_devices Mdummy $ota_dummy
 set unit_serial 0
 set row_index 0
@@ -548,7 +544,7 @@ foreach row $ota_rows {
 }
 set row_count $row_index
 
-# Check that every device is drawn with all of its fingers
+# Check the finger counts
 dict for {name record} $ota_devices {
     if {$name eq "Mdummy"} continue
     set fingers [lindex $record 3]
@@ -561,9 +557,8 @@ dict for {name record} $ota_devices {
 # Channels and tracks
 # ---------------------------------------------------------------------------
 
-# Sort each terminal into a channel. Channel r lies below row r. Drains and sources leave a
-# device downwards on Metal2, gates upwards, and a source on the row's rail takes a Via1 where
-# its line crosses the rail.
+# Sort terminals into channels. Channel r lies below row r, drains and sources go down to it and
+# gates up to the next one.
 proc channel_add {channel side net} {
     global channel_nets
     if {![info exists channel_nets($channel,$side)]} {set channel_nets($channel,$side) {}}
@@ -589,8 +584,7 @@ for {set r 0} {$r < $row_count} {incr r} {
 }
 foreach net $ota_ports {channel_add 0 extra $net}
 
-# Order each channel's tracks from the bottom up: nets without Metal2, nets that gates reach
-# from below, nets reached from both sides, nets that drains and sources reach from above
+# Order the tracks so that no Metal2 line from below crosses one from above
 for {set c 0} {$c <= $row_count} {incr c} {
     foreach side {lower upper extra} {
         if {![info exists channel_nets($c,$side)]} {set channel_nets($c,$side) {}}
@@ -611,8 +605,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
 # Placement
 # ---------------------------------------------------------------------------
 
-# Stack rows and channels. A track sits 0.9 um from a row's top ring and from the next row's
-# rail, and no channel is under 3 um, which keeps every well apart.
+# Stack rows and channels. No channel is under 3 um, which keeps every well apart.
 set margin 0.9
 set rail_depth 0.8
 set channel_min 3.0
@@ -643,7 +636,7 @@ for {set r 0} {$r < $row_count} {incr r} {
 }
 set ota_top [expr {$row_y($row_count) - $rail_depth}]
 
-# Place the units, each row centred on x = 0
+# Place the units
 set group_gap 1.0
 set block_left 0.0
 set block_right 0.0
@@ -672,7 +665,7 @@ for {set r 0} {$r < $row_count} {incr r} {
 # Device wiring
 # ---------------------------------------------------------------------------
 
-# Bring a Metal2 line from a terminal down (or up) to its net's track in a channel
+# Metal2 line to a track
 proc track_line {x y_from channel net} {
     global track_at
     set y $track_at($channel,$net)
@@ -689,7 +682,7 @@ proc to_track {x y_from channel net} {
     lappend track_points($channel,$net) $x
 }
 
-# Drop a Metal2 line from a terminal onto the row's rail
+# Metal2 line onto the row's rail
 proc to_rail {x y_from r} {
     global row_y
     set y [expr {$row_y($r) - 0.55}]
@@ -697,7 +690,7 @@ proc to_rail {x y_from r} {
     via via1 $x $y
 }
 
-# Find the stripes of a unit: drains on even ones, sources on odd ones
+# Stripes of a unit, drains on even ones
 proc stripes {unit} {
     global unit_size unit_x
     if {[catch {terminal $unit D0} first]} {
@@ -716,8 +709,7 @@ proc stripes {unit} {
     return $xs
 }
 
-# Wire the stripes of every row first, since their places are fixed, then the gates, which may
-# take any gap between two stripes
+# Wire all stripes first, then the gates, which may take any gap between two stripes
 foreach pass {stripes gates} {
     for {set r 0} {$r < $row_count} {incr r} {
         set rail $row_rail($r)
@@ -759,7 +751,7 @@ foreach pass {stripes gates} {
                     continue
                 }
 
-                # Gate pads on both poly contacts, the via on the upper one
+                # Pad both poly contacts, via on the upper one
                 set yg [expr {$y0 + $h - 0.37}]
                 set chosen ""
                 for {set i 0} {$i < [llength $xs] - 1 && $chosen eq ""} {incr i} {
@@ -783,10 +775,8 @@ foreach pass {stripes gates} {
 # ---------------------------------------------------------------------------
 
 # Join the guard rings of each row with a Metal1 rail 0.22 um below them, bridged to the rings at
-# the ends of each group. A rail that touched the rings along their length would make the rings
-# wide metal, too near the lower gate straps (M1.e). Rails of vss run west to the vss bar and
-# rails of vdd east to the vdd bar; the pair's vs1 rails reach their track through a Metal2 tap
-# at the west end. Wells are bridged across the gaps between groups (NW.b).
+# the ends of each group. A rail along the rings would make them wide metal, too near the lower
+# gate straps (M1.e). Wells are bridged across the gaps between groups (NW.b).
 set bar_width 2.0
 set bar_gap 2.0
 set vss_bar [expr {$block_left - $bar_gap - $bar_width / 2.0}]
@@ -825,7 +815,7 @@ for {set r 0} {$r < $row_count} {incr r} {
     }
 }
 
-# The vss bar runs from the bottom strap to the top row, the vdd bar down to the bottom channel
+# Draw the supply bars
 set strap_y [expr {$ota_bottom - 1.0}]
 rect metal1 [expr {$vss_bar - $bar_width / 2.0}] [expr {$strap_y - 0.5}] \
     [expr {$vss_bar + $bar_width / 2.0}] [expr {$row_y([expr {$row_count - 1}]) + 0.08}]
@@ -836,9 +826,7 @@ rect metal1 [expr {$vdd_bar - $bar_width / 2.0}] [expr {$track_at(0,[lindex $cha
 # Capacitors
 # ---------------------------------------------------------------------------
 
-# Stand the a-half capacitors in a column west of the vss bar and the b-half ones east of the
-# vdd bar, mirrored, from the bottom row up. Units of an array are 0.6 um apart, their bottom
-# plates joined across the gaps on Metal5 and their top plates on TopMetal1.
+# Stand each half's capacitors in a column outside its supply bar, mirrored
 set cap_reach 3.0
 set cap_gap 2.0
 set unit_gap 0.6
@@ -887,9 +875,8 @@ foreach {name record} $ota_capacitors {
     claim metal5 [expr {min($x_inner, $x_outer)}] $y_start [expr {max($x_inner, $x_outer)}] \
         [expr {$y_start + $span}] $bottom
 
-    # Taps on the inner edge, at the middle of the two channels nearest the array's centre, so
-    # that no Metal5 line runs over a transistor row. The b half's lines sit 1 um above the a
-    # half's, which keeps the two apart where they share a channel.
+    # Tap in the two channels nearest the centre, so that no Metal5 line runs over a row. The b
+    # half's lines sit 1 um above the a half's where they share a channel.
     set offset [expr {$half eq "a" ? -0.5 : 0.5}]
     set centre [expr {$y_start + $span / 2.0}]
     set candidates {}
@@ -917,9 +904,8 @@ foreach {name record} $ota_capacitors {
 # Columns
 # ---------------------------------------------------------------------------
 
-# Every net on tracks in more than one channel, or at a capacitor, gets one Metal4 column with
-# a Via3 on each of its tracks. A column stands near the middle of its terminals on a 0.6 um grid
-# and keeps 0.45 um from the net's Via2s, so that no via lands on another.
+# Give each net on several channels, or at a capacitor, one Metal4 column. It keeps 0.45 um from
+# the net's Via2s, so that no via lands on another.
 set nets {}
 foreach key [array names track_at] {
     lassign [split $key ,] c net
@@ -970,10 +956,8 @@ foreach net [lsort $nets] {
     set column_x($net) $found
 }
 
-# Bring each capacitor plate to its column on Metal5: the bottom plate through a Metal5 tab, the
-# top plate through a TopMetal1 strap and a TopVia1 onto a Metal5 island 0.6 um off the plate.
-# The bottom plates on vss step down to Metal1 instead: on the vss bar in the west, and in the
-# east on a Metal4 line down to the bottom strap.
+# Bring each plate to its column on Metal5, the top plate through TopMetal1 and a TopVia1 onto a
+# Metal5 island 0.6 um off the plate. Plates on vss step down to the vss bar or strap instead.
 set vss_drop [expr {$vdd_bar + $bar_width / 2.0 + 1.2}]
 foreach tap $cap_taps {
     lassign $tap name half x_edge y plate net
@@ -1010,7 +994,7 @@ foreach tap $cap_taps {
 # Tracks, straps and ports
 # ---------------------------------------------------------------------------
 
-# Bring the ports to the east edge on the bottom channel, under the capacitors
+# Run the port tracks east under the capacitors
 set ota_east [expr {$cap_east + 2.0}]
 foreach net $ota_ports {
     lappend track_points(0,$net) $ota_east
@@ -1028,7 +1012,7 @@ foreach key [array names track_at] {
     claim_hline metal3 $x1 $x2 $track_at($key) $track_width $net
 }
 
-# The bottom strap carries vss east to the edge
+# Draw the vss strap
 rect metal1 [expr {$vss_bar - $bar_width / 2.0}] [expr {$strap_y - 0.5}] $ota_east [expr {$strap_y + 0.5}]
 
 # Label the ports
@@ -1046,9 +1030,7 @@ gds write $outdir/ota.gds
 # Core
 # ---------------------------------------------------------------------------
 
-# The OTA at the origin and the CMFB east of it, its vss rail level with the OTA's lowest row.
-# OTA ports leave the OTA's east edge on Metal3 and climb to the CMFB's pins on Metal4 columns
-# in the gap. outn reaches the CMFB's east end under it.
+# Place the OTA and the CMFB east of it
 load cmfb
 select top cell
 lassign [box values] cmfb_x1 cmfb_y1 cmfb_x2 cmfb_y2
@@ -1069,7 +1051,7 @@ proc cmfb_point {net} {
     return [list [expr {$x + $cmfb_dx}] [expr {$y + $cmfb_dy}]]
 }
 
-# Shared nets: OTA port, CMFB pin, column in the gap
+# Join the shared nets on columns in the gap. outn reaches the CMFB's east end under it.
 set core_links {outp outp rst p1 rst_b p1b outn outn}
 set x [expr {$ota_east + 1.0}]
 foreach {ota_net cmfb_net} $core_links {
@@ -1077,7 +1059,6 @@ foreach {ota_net cmfb_net} $core_links {
     lassign [cmfb_point $cmfb_net] xp yp
     hline metal3 [expr {$ota_east - 0.3}] [expr {$x + 0.3}] $y_from $track_width
     if {$cmfb_net eq "outn"} {
-        # under the CMFB to its east end, then up to the pin
         set y_under [expr {min($y_from, $cmfb_dy + $cmfb_y1 - 1.5)}]
         set x_east [expr {$xp + 1.2}]
         if {$y_under < $y_from - 0.01} {
@@ -1098,7 +1079,7 @@ foreach {ota_net cmfb_net} $core_links {
     set x [expr {$x + $track_pitch}]
 }
 
-# Supplies: the OTA's bottom strap to the CMFB's vss rail, the vdd bar to its vdd rail
+# Join the supplies
 lassign [cmfb_point vss] xs ys
 rect metal1 [expr {$ota_east - 0.5}] [expr {$strap_y - 0.5}] [expr {$xs - 1.5}] [expr {$strap_y + 0.5}]
 rect metal1 [expr {$xs - 2.5}] [expr {$strap_y - 0.5}] [expr {$xs - 1.5}] [expr {$ys + 0.25}]
@@ -1106,7 +1087,7 @@ rect metal1 [expr {$xs - 2.5}] [expr {$ys - 0.25}] [expr {$xs + 0.1}] [expr {$ys
 lassign [cmfb_point vdd] xd yd
 rect metal1 $vdd_bar [expr {$yd - 0.25}] [expr {$xd + 0.1}] [expr {$yd + 0.25}]
 
-# Label the ports in their order: OTA nets at the OTA's east edge, CMFB nets at its pins
+# Label the ports in their order
 lassign [cmfb_point vdd] xd yd
 set core_ports [list vdd [list metal1 $vdd_bar $yd] vss [list metal1 [expr {$xs - 2.0}] $strap_y]]
 foreach {net ota_net} {inp inp inn inn outp outp outn outn} {
