@@ -3,11 +3,12 @@
 CORNER ?= tt
 CONFIG := signoff/comdaf.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # leaves drawn in xschem, and those typed out from a .cir
 DRAWN := bias cmfb tgate topswitch sampcaps clkbuf
 TYPED := $(basename $(notdir $(wildcard cells/*.cir)))
 LEAVES := $(DRAWN) $(TYPED)
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
 PYTHON ?= python3
 
 # map the short corner names onto the locked ones
@@ -19,7 +20,7 @@ else
   CORNERS := $(CORNER)
 endif
 
-.PHONY: all netlist schematics sim corners mismatch trim trimcodes test noise layout extract postsim model datasheet clean
+.PHONY: all netlist schematics sim corners mismatch trim trimcodes test noise layout kitrules picture extract postsim model datasheet clean
 
 all: netlist
 
@@ -32,10 +33,14 @@ cells/%.sch cells/%.sym: cells/%.cir tools/mksch.py
 # type out the typed leaves, then netlist every leaf from its schematic
 netlist: $(NETLISTS)
 
+# XSCHEM_USER_LIBRARY_PATH lets a schematic such as core.sch find the leaf symbols in cells/
 build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/netlist $< >build/netlist/$*.log 2>&1
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/netlist $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
+
+# core.sch is drawn by hand and holds the OTA and CMFB leaves
+build/netlist/core.spice: cells/ota.sch cells/ota.sym cells/cmfb.sch cells/cmfb.sym
 
 sim: netlist
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) settle --corner $$corner --samples 0 || exit 1; done
@@ -60,7 +65,25 @@ test: netlist
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 
-noise layout extract postsim model datasheet:
+# Magic stays at its prompt after a script error, so it reads /dev/null and every GDS is checked
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1
+	@grep -E '^(cmfb|ota|core):' build/layout/magic.log || true
+	@for cell in cmfb ota core; do \
+	  test -s build/layout/$$cell.gds || { echo "magic wrote no $$cell.gds"; tail -20 build/layout/magic.log; exit 1; }; \
+	done
+	$(PYTHON) layout/extblock.py build/layout/ota.gds build/layout/core.gds
+
+kitrules:
+	$(PYTHON) tools/kitrules.py build/layout/core.gds --top core
+
+# doc/core_layout.png is written by this target from the GDS of make layout
+picture:
+	klayout -zz -r layout/render.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -rd width=900
+
+noise extract postsim model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
