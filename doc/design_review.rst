@@ -127,3 +127,109 @@ run of this project that covers it. A fix that is not built yet says so.
      - The trim bench fails when the table's code for its corner differs from the code that it
        picks. The settle bench prints ``bias_dev_pct``, held by the row
        ``bias_at_temperature``.
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was reviewed against its netlists, the CI log of a clean clone and
+the settle waveforms at ss_cold, and its benches were run again on copies of the tree. Each case
+below gives the fault found, its severity, the fix and the run or test that covers it. The figures
+are from the schematic, run with ``signoff sim signoff/comdaf.toml BENCH --corner C`` at each of the
+four corners on the commit that carries this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A full-scale hold at ss_cold slews and never recovers: the sinks carry 66 uA against a
+       demand of 164 uA, the second-stage output runs to the supply, the DFC output below
+       ground, and the hold ends about 15% off.
+     - serious
+     - The large-signal budget in doc/ota.md. The second-stage tail now sits on a sensor diode
+       and stays saturated at ss_cold, so the third stage keeps its current. The input pair runs
+       near weak inversion, which halves the slew that the sinks must follow, and the PMOS
+       halves of the resets are sized for the first-stage common mode at ss_cold.
+     - ``settling`` at every corner (0.0257% at tt, 0.0397% at ss_hot, 0.0417% at ss_cold,
+       0.0209% at ff_cold) and the settle bench's inner-node extremes. The second-stage and DFC
+       outputs still touch the rails during the slew at every corner (doc/ota.md).
+   * - F2
+     - The second-stage and DFC loads are a diode with an equal cross-coupled device, whose
+       differential conductance is zero by design and could turn negative.
+     - serious
+     - Kept, with a bench that sweeps a differential current into each pair of outputs, up and
+       back down.
+     - The load bench's rows at every corner and over the ten mismatch samples: the smallest
+       differential resistance stays positive (1.16 kOhm at worst) and the two sweeps meet within
+       0.06 mV.
+   * - F3
+     - Benches hide figures when their own checks fail, and the gain bench depends on the whole
+       sample-and-hold settling.
+     - serious
+     - Every bench prints every figure, and each check is a row of its own. The gain bench
+       drives the OTA and CMFB alone with a DC servo.
+     - The rows ``preroll_differential``, ``preroll_common_mode``, ``bias_at_temperature``,
+       ``loop_op_*``, ``noise_op_*``, ``cm_kick_decay`` and the gain bench's headroom rows.
+   * - F4
+     - The trim code of a corner bench was picked by the supply.
+     - minor
+     - The table picks the code by the corner's skew.
+     - The trim bench fails on a stale table.
+   * - F5
+     - The leaf schematics were typed out by a script as grids with labels and no wires.
+     - serious
+     - Drawn xschem schematics as the source, compared device by device with the netlists of
+       the first cut before the typed lists were deleted.
+     - ``make netlist``; doc/ota_schematic.png.
+   * - F6
+     - The loop and gain decks carried hand copies of the top level.
+     - minor
+     - spice/ring.spice holds the switched-capacitor ring, and each deck composes it with the
+       OTA and CMFB and its probes.
+     - The deck tests on stand-in circuits (tests/test_loop_deck.py, tests/test_gain_deck.py).
+   * - F7
+     - DC gain 72.4 dB at ss_hot, with the second-stage tail at the edge of triode.
+     - serious
+     - Mt2 at a quarter of its former current density, on the sensor diode. The tail now has
+       94 mV of margin at tt and 75 mV at ss_hot.
+     - ``dc_gain``: 80.4 dB at tt, 77.3 dB at ss_cold, 84.5 dB at ff_cold, and 73.4 dB at ss_hot,
+       where the third-stage PMOS of the high output keeps only 65 mV of margin. The row stays
+       open at ss_hot.
+   * - F8
+     - Output common mode under mismatch, worst 18.7 mV.
+     - minor
+     - The sink-gate reference is fed by a replica of the third stage.
+     - ``output_cm`` over the ten mismatch samples: 1.7 to 9.1 mV.
+   * - F9
+     - ``make sim CORNER=tt`` exited 1, because signoff doubted the unit of vocm_err_mv.
+     - minor
+     - ``as_printed`` for that figure.
+     - ``make sim CORNER=tt`` exits 0.
+   * - F10
+     - The loop was broken after a zero hold only, while the margin after a full-scale hold is
+       8 to 11 degrees lower.
+     - serious
+     - The loop bench breaks the loop after a zero, a +FS and a -FS hold and prints the worst.
+     - ``phase_margin``: 66.3 deg at tt, 67.2 at ss_hot, 63.9 at ss_cold, 64.9 at ff_cold.
+   * - F11
+     - The DFC outputs kept their charge through sampling, so each hold remembered the last.
+     - minor
+     - CMOS reset gates on the DFC outputs.
+     - ``hold_memory``, a zero hold right after +FS: at most 0.0015% (ss_cold).
+   * - F12
+     - The sink-gate reference was 2 um long against 1 um sinks, so the output common mode
+       drifted with the corner.
+     - minor
+     - The reference has the sinks' length, and its current comes from a replica of the third
+       stage, so it follows the third-stage current at every corner.
+     - ``output_cm``: 2.7 mV at tt, 8.4 mV at ss_hot, 12.5 mV at ss_cold, 7.7 mV at ff_cold.
+   * - F13
+     - The phase sources gave 1.8 ns between hold falling and sampling rising.
+     - minor
+     - benches/phases.inc gives every phase pair 2 ns between 50% points.
+     - The clock buffer bench prints ``source_gap_ns``.
