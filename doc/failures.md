@@ -117,8 +117,7 @@ schematic, in the run named beside them.
 
 These were met after the budget in doc/ota.md was written. Each attempt ran on a scratch copy of
 the OTA with the settle sequence (zero, +FS, zero, -FS) at tt, ss_hot, ss_cold and ff_cold and the
-loop and noise benches at tt. None is kept, and the settling and output common-mode rows stay open
-at ss_cold.
+loop and noise benches at tt. Attempts 1 to 3 were not kept. Attempt 4 is the design as it stands.
 
 - **Sink short of its demand.** At ss_cold the sink carries 66 uA against a demand of 164 uA
   (Itail/2 plus 5.1 pF times the first stage's slew), because the second-stage tail falls into
@@ -146,8 +145,26 @@ at ss_cold.
 - **DFC memory.** A zero hold right after a +FS hold was 0.0087% off at ss_cold, because nda and
   ndb keep their charge on Cm2 through sampling. CMOS reset gates on them (4 um and 8 um) bring it
   to 0.0001% at ss_cold and 0.0017% at ss_hot.
-- **CMFB reference at the sinks' length.** At 1 um the reference must be 1.0 um wide, not the
-  0.84 um of the current ratio, because the sinks sit at 0.6 V against the diode's 0.45 V and carry
-  more. The output common mode is then 0.3 mV off at tt, -2.9 mV at ss_hot and +2.6 mV at ff_cold
-  after a zero hold. At ss_cold it is still 46 mV low, because the third-stage current falls with
-  the second-stage tail while the reference follows the bias.
+- **CMFB reference at the sinks' length.** At 1 um and fed from the bias, the reference had to be
+  1.0 um wide, not the 0.84 um of the current ratio, because the sinks sit at 0.6 V against the
+  diode's 0.45 V and carry more. The output common mode was then 0.3 mV off at tt, -2.9 mV at ss_hot
+  and +2.6 mV at ff_cold after a zero hold, but 46 mV low at ss_cold, because the third-stage current
+  falls with the second-stage tail while the bias does not. The reference is now fed by a replica of
+  the third stage inside the OTA, which brought the spread over the corners from 49 mV to 3 mV on
+  the same scratch copy, and the bias cell lost its CMFB output.
+- **Attempt 4: headroom for the second-stage tail, a lighter first stage.** A resistor under the
+  common-mode sensors sets Mt2's Vds from the tail surplus, which is a difference of two mirrored
+  currents and falls to half at ss_cold. An NMOS diode in its place (320 um by 2 um) follows the
+  second-stage pair's Vgs into the cold, and Mt2 at a quarter of its density then stays saturated
+  at every corner. With only that, ss_cold still ended at 0.65%. The input pair near weak
+  inversion (120 um at 62 uA) then brought ss_cold to 0.023% on the scratch copy, while tt rose to
+  0.036% from the lower beta (Cp 350 fF).
+- **Memory through a weak reset.** With the sensor diode the first-stage outputs sit near 0.65 V at
+  ss_cold, where the NMOS halves of the first- and second-stage reset gates are off. A zero hold
+  after +FS was then 0.0146% off at ss_cold, because the outputs were still 22 mV apart at the end of
+  sampling. PMOS halves three times wider (60 um and 24 um) bring it to 0.0015%.
+- **Attempts that did not help attempt 4.** Sinks 1.5 and 2 times wider lowered the sinks' Vdsat
+  but not the DC gain at ss_hot (73.4 dB either way) and made ss_cold worse (0.058% and 0.078%).
+  Every PMOS on the second-stage outputs 1.5 times wider at the same current raised the DC gain at
+  ss_hot to 74.7 dB, still short of 75 dB, and ss_cold rose to 0.65% with 196 uV of noise. Wider
+  sensors, which lower the first-stage common mode, made ss_cold worse (0.26%).
