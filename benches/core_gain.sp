@@ -4,13 +4,13 @@
 * 1e12 Ohm from every node to ground keeps the DC solution defined at the capacitor-only nodes
 .option rshunt=1e12
 
-xdut vdd 0 inp inn outp outn vcmfb vcmfb_sink vcm ib_ota1 ib_ota2 ib_cmfb p1 p1b p2 p2b core
+xdut vdd 0 inp inn outp outn vcmfb vcmfb_sink vcm ib_ota1 ib_ota2 p1 p1b p2 p2b core
 
-* supply, and the currents of the bias cell: sinks out of the PMOS diodes, a source into the NMOS one
+* supply, and the currents of the bias cell drawn out of the PMOS diodes. The sink-gate
+* reference is fed inside the core by the OTA's replica.
 vdd vdd 0 {vdd}
 iota1 ib_ota1 0 10u
 iota2 ib_ota2 0 10u
-icmfb vdd ib_cmfb 10u
 
 * reference through 50 Ohm
 vvcm vcms 0 {vcm}

@@ -17,7 +17,6 @@ C {ipin.sym} 0 360 0 0 {name=p8 lab=vcmfb_sink}
 C {ipin.sym} 0 680 0 0 {name=p9 lab=vcm}
 C {ipin.sym} 0 240 0 0 {name=p10 lab=ib_ota1}
 C {ipin.sym} 0 280 0 0 {name=p11 lab=ib_ota2}
-C {ipin.sym} 0 720 0 0 {name=p12 lab=ib_cmfb}
 C {ipin.sym} 0 440 0 0 {name=p13 lab=p1}
 C {ipin.sym} 0 480 0 0 {name=p14 lab=p1b}
 C {ipin.sym} 0 520 0 0 {name=p15 lab=p2}
@@ -46,27 +45,30 @@ N 360 300 400 300 {lab=ib_ota1}
 C {lab_pin.sym} 360 300 0 0 {name=l10 sig_type=std_logic lab=ib_ota1}
 N 360 320 400 320 {lab=ib_ota2}
 C {lab_pin.sym} 360 320 0 0 {name=l11 sig_type=std_logic lab=ib_ota2}
-T {CMFB} 860 380 0 0 0.3 0.3 {}
+N 360 340 400 340 {lab=ib_cmfb}
+C {lab_pin.sym} 360 340 0 0 {name=l23 sig_type=std_logic lab=ib_cmfb}
+T {the OTA's replica sets the CMFB's sink-gate reference} 360 370 0 0 0.2 0.2 {layer=8}
+T {CMFB} 860 250 0 0 0.3 0.3 {}
 C {cmfb.sym} 1000 440 0 0 {name=xcmfb}
-N 860 440 900 440 {lab=vdd}
-C {lab_pin.sym} 860 440 0 0 {name=l12 sig_type=std_logic lab=vdd}
-N 860 460 900 460 {lab=vss}
-C {lab_pin.sym} 860 460 0 0 {name=l13 sig_type=std_logic lab=vss}
-N 860 480 900 480 {lab=outp}
-C {lab_pin.sym} 860 480 0 0 {name=l14 sig_type=std_logic lab=outp}
-N 860 500 900 500 {lab=outn}
-C {lab_pin.sym} 860 500 0 0 {name=l15 sig_type=std_logic lab=outn}
-N 860 520 900 520 {lab=vcmfb}
-C {lab_pin.sym} 860 520 0 0 {name=l16 sig_type=std_logic lab=vcmfb}
-N 860 540 900 540 {lab=vcm}
-C {lab_pin.sym} 860 540 0 0 {name=l17 sig_type=std_logic lab=vcm}
-N 860 560 900 560 {lab=ib_cmfb}
-C {lab_pin.sym} 860 560 0 0 {name=l18 sig_type=std_logic lab=ib_cmfb}
-N 860 580 900 580 {lab=p1}
-C {lab_pin.sym} 860 580 0 0 {name=l19 sig_type=std_logic lab=p1}
-N 860 600 900 600 {lab=p1b}
-C {lab_pin.sym} 860 600 0 0 {name=l20 sig_type=std_logic lab=p1b}
-N 860 620 900 620 {lab=p2}
-C {lab_pin.sym} 860 620 0 0 {name=l21 sig_type=std_logic lab=p2}
-N 860 640 900 640 {lab=p2b}
-C {lab_pin.sym} 860 640 0 0 {name=l22 sig_type=std_logic lab=p2b}
+N 1000 260 1000 300 {lab=vdd}
+C {lab_pin.sym} 1000 260 3 1 {name=l12 sig_type=std_logic lab=vdd}
+N 1000 580 1000 620 {lab=vss}
+C {lab_pin.sym} 1000 620 1 1 {name=l13 sig_type=std_logic lab=vss}
+N 860 360 900 360 {lab=outp}
+C {lab_pin.sym} 860 360 0 0 {name=l14 sig_type=std_logic lab=outp}
+N 860 380 900 380 {lab=outn}
+C {lab_pin.sym} 860 380 0 0 {name=l15 sig_type=std_logic lab=outn}
+N 1100 440 1140 440 {lab=vcmfb}
+C {lab_pin.sym} 1140 440 0 1 {name=l16 sig_type=std_logic lab=vcmfb}
+N 860 410 900 410 {lab=vcm}
+C {lab_pin.sym} 860 410 0 0 {name=l17 sig_type=std_logic lab=vcm}
+N 860 430 900 430 {lab=ib_cmfb}
+C {lab_pin.sym} 860 430 0 0 {name=l18 sig_type=std_logic lab=ib_cmfb}
+N 860 460 900 460 {lab=p1}
+C {lab_pin.sym} 860 460 0 0 {name=l19 sig_type=std_logic lab=p1}
+N 860 480 900 480 {lab=p1b}
+C {lab_pin.sym} 860 480 0 0 {name=l20 sig_type=std_logic lab=p1b}
+N 860 500 900 500 {lab=p2}
+C {lab_pin.sym} 860 500 0 0 {name=l21 sig_type=std_logic lab=p2}
+N 860 520 900 520 {lab=p2b}
+C {lab_pin.sym} 860 520 0 0 {name=l22 sig_type=std_logic lab=p2b}

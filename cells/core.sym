@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 320 {}
+B 4 -80 -20 80 300 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout sim_pinnumber=1}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -6 0 0 0.15 0.15 {}
@@ -41,20 +41,17 @@ T {ib_ota1} -75 154 0 0 0.15 0.15 {}
 B 5 -102.5 177.5 -97.5 182.5 {name=ib_ota2 dir=in sim_pinnumber=11}
 L 4 -100 180 -80 180 {}
 T {ib_ota2} -75 174 0 0 0.15 0.15 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=ib_cmfb dir=in sim_pinnumber=12}
+B 5 -102.5 197.5 -97.5 202.5 {name=p1 dir=in sim_pinnumber=12}
 L 4 -100 200 -80 200 {}
-T {ib_cmfb} -75 194 0 0 0.15 0.15 {}
-B 5 -102.5 217.5 -97.5 222.5 {name=p1 dir=in sim_pinnumber=13}
+T {p1} -75 194 0 0 0.15 0.15 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=p1b dir=in sim_pinnumber=13}
 L 4 -100 220 -80 220 {}
-T {p1} -75 214 0 0 0.15 0.15 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=p1b dir=in sim_pinnumber=14}
+T {p1b} -75 214 0 0 0.15 0.15 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=p2 dir=in sim_pinnumber=14}
 L 4 -100 240 -80 240 {}
-T {p1b} -75 234 0 0 0.15 0.15 {}
-B 5 -102.5 257.5 -97.5 262.5 {name=p2 dir=in sim_pinnumber=15}
+T {p2} -75 234 0 0 0.15 0.15 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=p2b dir=in sim_pinnumber=15}
 L 4 -100 260 -80 260 {}
-T {p2} -75 254 0 0 0.15 0.15 {}
-B 5 -102.5 277.5 -97.5 282.5 {name=p2b dir=in sim_pinnumber=16}
-L 4 -100 280 -80 280 {}
-T {p2b} -75 274 0 0 0.15 0.15 {}
-T {@symname} -40 310 0 0 0.25 0.25 {}
+T {p2b} -75 254 0 0 0.15 0.15 {}
+T {@symname} -40 290 0 0 0.25 0.25 {}
 T {@name} -40 -35 0 0 0.25 0.25 {}

@@ -150,7 +150,7 @@ proc top_tap {x plate_y track} {
 # CMFB sizes
 set cmfb_nswitch {w 0.5 l 0.5}
 set cmfb_pswitch {w 1.0 l 0.5}
-set cmfb_reference {w 1.66 l 2.0}
+set cmfb_reference {w 1.35 l 1.0}
 set cmfb_sense 11.5
 set cmfb_refresh 9.9
 
@@ -355,27 +355,30 @@ gds write $outdir/cmfb.gds
 # OTA sizes: kind, total w, l, fingers, fingers per drawn unit, drain, gate, source, bulk
 set ota_devices {
     Mbp1 {pmos 5 0.5 1 1 ib_ota1 ib_ota1 vdd vdd}
-    Mt1  {pmos 110 0.5 22 1 vs1 ib_ota1 vdd vdd}
+    Mt1  {pmos 90 0.5 18 1 vs1 ib_ota1 vdd vdd}
     Mbp2 {pmos 5 0.5 1 1 ib_ota2 ib_ota2 vdd vdd}
     Mbp3 {pmos 10 0.5 2 1 vbn ib_ota2 vdd vdd}
     Mbn1 {nmos 1 1 1 1 vbn vbn vss vss}
     Mbp4 {pmos 10 0.5 2 1 vbt ib_ota2 vdd vdd}
-    Mbn2 {nmos 5 0.5 1 1 vbt vbt vss vss}
-    Mt2  {nmos 75 0.5 15 1 vs2 vbt vss vss}
-    M1a  {pmos 48 0.3 8 2 n1a inp vs1 vs1}
-    M1b  {pmos 48 0.3 8 2 n1b inn vs1 vs1}
-    M1la {nmos 3.75 1 1 1 n1a vbn vss vss}
-    M1lb {nmos 3.75 1 1 1 n1b vbn vss vss}
-    M1sa {nmos 16 0.5 4 2 vs1 n1a vsx vss}
-    M1sb {nmos 16 0.5 4 2 vs1 n1b vsx vss}
-    M2a  {nmos 48 0.5 8 2 n2a n1a vs2 vss}
-    M2b  {nmos 48 0.5 8 2 n2b n1b vs2 vss}
+    Mbn2 {nmos 20 0.5 4 4 vbt vbt vss vss}
+    Mt2  {nmos 300 0.5 60 4 vs2 vbt vss vss}
+    M1a  {pmos 120 0.3 20 2 n1a inp vs1 vs1}
+    M1b  {pmos 120 0.3 20 2 n1b inn vs1 vs1}
+    M1la {nmos 3 1 1 1 n1a vbn vss vss}
+    M1lb {nmos 3 1 1 1 n1b vbn vss vss}
+    M1sa {nmos 32 0.5 8 4 vs1 n1a vsx vss}
+    M1sb {nmos 32 0.5 8 4 vs1 n1b vsx vss}
+    Msx  {nmos 320 2 64 8 vsx vsx vss vss}
+    M2a  {nmos 144 0.5 24 4 n2a n1a vs2 vss}
+    M2b  {nmos 144 0.5 24 4 n2b n1b vs2 vss}
     M2da {pmos 53 0.2 10 2 n2a n2a vdd vdd}
     M2xa {pmos 53 0.2 10 2 n2a n2b vdd vdd}
     M2db {pmos 53 0.2 10 2 n2b n2b vdd vdd}
     M2xb {pmos 53 0.2 10 2 n2b n2a vdd vdd}
     M3a  {pmos 106 0.2 20 2 outn n2a vdd vdd}
     M3b  {pmos 106 0.2 20 2 outp n2b vdd vdd}
+    M3ra {pmos 5.3 0.2 1 1 ib_cmfb n2a vdd vdd}
+    M3rb {pmos 5.3 0.2 1 1 ib_cmfb n2b vdd vdd}
     M3sa {nmos 12 1 4 2 outn vcmfb vss vss}
     M3sb {nmos 12 1 4 2 outp vcmfb vss vss}
     M4a  {pmos 53 0.2 10 2 nda n2a vdd vdd}
@@ -385,9 +388,9 @@ set ota_devices {
     M4db {nmos 4 0.5 1 1 ndb ndb vss vss}
     M4xb {nmos 4 0.5 1 1 ndb nda vss vss}
     Mr1n {nmos 10 0.5 4 2 n1a rst n1b vss}
-    Mr1p {pmos 20 0.3 8 2 n1a rst_b n1b vdd}
+    Mr1p {pmos 60 0.3 24 4 n1a rst_b n1b vdd}
     Mr2n {nmos 4 0.5 2 2 n2a rst n2b vss}
-    Mr2p {pmos 8 0.3 4 2 n2a rst_b n2b vdd}
+    Mr2p {pmos 24 0.3 12 6 n2a rst_b n2b vdd}
     Mr4n {nmos 4 0.5 1 1 nda rst ndb vss}
     Mr4p {pmos 8 0.3 2 2 nda rst_b ndb vdd}
 }
@@ -397,7 +400,6 @@ set ota_dummy {pmos 12 0.3 2 2 vs1 vs1 vs1 vs1}
 
 # Resistors: w, l, upper and lower terminal
 set ota_resistors {
-    Rsx {1 10.7 vsx vss}
     Rza {1 1.54 n1az n1a}
     Rzb {1 1.54 n1bz n1b}
 }
@@ -415,21 +417,23 @@ set ota_capacitors {
 
 # Rows from the bottom up: kind, rail and groups of abutting units
 set ota_rows {
+    {nmos vss {{Msx*4}}}
+    {nmos vss {{Msx*4}}}
     {nmos vss {{M3sa M3sa} {Mt2*8 Mbn2 Mt2*7} {M3sb M3sb}}}
-    {nmos vss {{M1sa M1sb} {M2a M2b M2b M2a M2a M2b M2b M2a} {M1sb M1sa}}}
+    {nmos vss {{M1sa M1sb} {M2a M2b M2b M2a M2a M2b M2b M2a M2a M2b M2b M2a} {M1sb M1sa}}}
     {nmos vss {{M4da M4xa} {Mr2n} {Mr1n} {M1la} {Mbn1} {M1lb} {Mr1n} {Mr4n} {M4xb M4db}}}
-    {res vss {{Rza} {Rsx} {Rzb}}}
-    {pmos vs1 {{Mdummy M1a M1b M1b M1a Mdummy}}}
-    {pmos vs1 {{Mdummy M1b M1a M1a M1b Mdummy}}}
-    {pmos vdd {{Mt1*11 Mbp1 Mt1*11}}}
-    {pmos vdd {{Mr1p Mr1p} {Mr2p} {Mbp3 Mbp4 Mbp2 Mbp4 Mbp3} {Mr4p} {Mr2p} {Mr1p Mr1p}}}
+    {res vss {{Rza} {Rzb}}}
+    {pmos vs1 {{Mdummy M1a M1b M1b M1a M1a M1b M1b M1a M1a M1b Mdummy}}}
+    {pmos vs1 {{Mdummy M1b M1a M1a M1b M1b M1a M1a M1b M1b M1a Mdummy}}}
+    {pmos vdd {{Mt1*9 Mbp1 Mt1*9}}}
+    {pmos vdd {{Mr1p*3} {Mr2p} {Mbp3 Mbp4 Mbp2 Mbp4 Mbp3} {Mr4p} {Mr2p} {Mr1p*3}}}
     {pmos vdd {{M2da M2xa M2da M2xa M2da M2xa M2da M2xa M2da M2xa
                 M2xb M2db M2xb M2db M2xb M2db M2xb M2db M2xb M2db}}}
-    {pmos vdd {{M3a*10 M4a*5 M4b*5 M3b*10}}}
+    {pmos vdd {{M3ra} {M3a*10 M4a*5 M4b*5 M3b*10} {M3rb}}}
 }
 
 # Ports at the east edge
-set ota_ports {inp inn outp outn vcmfb rst rst_b ib_ota1 ib_ota2}
+set ota_ports {inp inn outp outn vcmfb rst rst_b ib_ota1 ib_ota2 ib_cmfb}
 
 # ---------------------------------------------------------------------------
 # Routing bookkeeping
@@ -890,12 +894,25 @@ foreach {name record} $ota_capacitors {
         }
     }
     if {[llength $candidates] < 2} {error "ota: $name spans fewer than two channels"}
-    set candidates [lsort -real -index 0 $candidates]
-    set y_low [lindex $candidates 0 1]
-    set y_high [lindex $candidates 1 1]
-    if {$y_low > $y_high} {lassign [list $y_high $y_low] y_low y_high}
-    lappend cap_taps [list $name $half $x_inner $y_low bottom $bottom] \
-        [list $name $half $x_inner $y_high top $top]
+
+    # Take the nearest channels whose height keeps clear of the plate net's own tracks, since
+    # the Via4 of a tap must not land on a Via3 of its column
+    set taken {}
+    foreach plate_side {bottom top} net [list $bottom $top] {
+        set chosen ""
+        foreach candidate [lsort -real -index 0 $candidates] {
+            set y [lindex $candidate 1]
+            if {$y in $taken || $chosen ne ""} continue
+            set clear 1
+            foreach key [array names track_at *,$net] {
+                if {abs($track_at($key) - $y) < 0.45} {set clear 0}
+            }
+            if {$clear || $net eq "vss"} {set chosen $y}
+        }
+        if {$chosen eq ""} {error "ota: no channel for the $plate_side plate of $name"}
+        lappend taken $chosen
+        lappend cap_taps [list $name $half $x_inner $chosen $plate_side $net]
+    }
     set y_cap($half) [expr {$y_start + $span + $cap_gap}]
     set cap_east [expr {max($cap_east, $x_outer)}]
 }
@@ -1052,7 +1069,7 @@ proc cmfb_point {net} {
 }
 
 # Join the shared nets on columns in the gap. outn reaches the CMFB's east end under it.
-set core_links {outp outp rst p1 rst_b p1b outn outn}
+set core_links {outp outp rst p1 rst_b p1b ib_cmfb ib_cmfb outn outn}
 set x [expr {$ota_east + 1.0}]
 foreach {ota_net cmfb_net} $core_links {
     set y_from $port_y($ota_net)
@@ -1099,7 +1116,7 @@ lappend core_ports vcm [concat metal3 [cmfb_point vcm]]
 foreach net {ib_ota1 ib_ota2} {
     lappend core_ports $net [list metal3 [expr {$ota_east - 0.1}] $port_y($net)]
 }
-foreach net {ib_cmfb p1 p1b p2 p2b} {
+foreach net {p1 p1b p2 p2b} {
     lappend core_ports $net [concat metal3 [cmfb_point $net]]
 }
 foreach {net place} $core_ports {

@@ -1,4 +1,4 @@
-"""Device tables of the core layout script against the leaf schematics."""
+"""Device tables of the core layout script against the leaf netlists."""
 import re
 from pathlib import Path
 
@@ -6,10 +6,17 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "core.tcl"
+NETLISTS = ROOT / "build" / "netlist"
+CASES = Path(__file__).parent / "cases"
 
 # cap_cmim per um^2 and per um of edge (the kit's cmim_core model, CJ and CJSW)
 AREA_FF = 1.5
 EDGE_FF = 0.04
+
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim",
+          "cparasitic": "cwire"}
+
+CORE_PORTS = ("vdd vss inp inn outp outn vcmfb vcmfb_sink vcm ib_ota1 ib_ota2 p1 p1b p2 p2b").split()
 
 
 def tcl_table(name):
@@ -31,17 +38,63 @@ def tcl_value(name):
     return match.group(1).strip("{} ").split()
 
 
-def schematic(cell):
-    """Devices of cells/CELL.cir as {name: (nets, kind, params)}."""
-    devices = {}
-    for line in (ROOT / "cells" / f"{cell}.cir").read_text().splitlines():
-        body = line.partition(";")[0].split()
-        if not body or body[0].startswith((".", "*")):
+def read_netlist(path):
+    """Subcircuits of an xschem netlist as {cell: (ports, {device: (nets, kind, params)})}.
+
+    A device is named without xschem's X prefix, and its kind is the short name of its
+    model (nmos, pmos, rppd, cmim, cwire) or, for a subcircuit instance, the cell's name.
+    """
+    assert path.is_file(), f"{path} is missing: run make netlist first"
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    cells = {}
+    devices = None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
             continue
-        params = dict(field.split("=", 1) for field in body if "=" in field)
-        plain = [field for field in body[1:] if "=" not in field]
-        devices[body[0]] = (plain[:-1], plain[-1], params)
-    return devices
+        head = words[0].lower()
+        if head in (".subckt", "**.subckt"):
+            devices = {}
+            cells[words[1]] = (words[2:], devices)
+            continue
+        if head in (".ends", "**.ends"):
+            devices = None
+            continue
+        if head.startswith(("*", ".")):
+            continue
+        if devices is None:
+            raise ValueError(f"{path}:{number}: device outside a subcircuit: {line}")
+        fields = [word for word in words[1:] if "=" not in word]
+        params = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, _, value = word.partition("=")
+                if not key or not value:
+                    raise ValueError(f"{path}:{number}: garbled parameter {word!r}")
+                params[key.lower()] = value
+        if len(fields) < 2:
+            raise ValueError(f"{path}:{number}: a device needs nets and a model: {line}")
+        name = words[0][1:] if words[0][0] in "xX" else words[0]
+        model = fields[-1]
+        devices[name] = (fields[:-1], MODELS.get(model, model), params)
+    assert cells, f"{path} holds no subcircuit"
+    return cells
+
+
+def netlist(cell):
+    cells = read_netlist(NETLISTS / f"{cell}.spice")
+    assert cell in cells, f"build/netlist/{cell}.spice has no subcircuit {cell}"
+    return cells[cell]
+
+
+def devices_of(cell, *kinds):
+    return {name: record for name, record in netlist(cell)[1].items() if record[1] in kinds}
 
 
 def microns(value):
@@ -52,10 +105,35 @@ def cmim_ff(side):
     return AREA_FF * side * side + EDGE_FF * 4 * side
 
 
+# reader
+
+def test_the_reader_takes_a_known_netlist():
+    cells = read_netlist(CASES / "netlist_good.spice")
+    ports, devices = cells["amp"]
+    assert ports == ["vdd", "vss", "inp", "out"]
+    assert devices["M1"] == (["out", "inp", "vss", "vss"], "nmos",
+                             {"w": "2u", "l": "0.5u", "ng": "2", "m": "1"})
+    assert devices["R1"][0] == ["vdd", "out", "vss"] and devices["R1"][1] == "rppd"
+    assert devices["C1"][2]["w"] == "10u"
+    assert devices["Cw1"][1] == "cwire"
+    assert cells["top"][1]["amp1"] == (["vdd", "vss", "a", "b"], "amp", {})
+
+
+def test_the_reader_refuses_a_garbled_netlist():
+    with pytest.raises(ValueError, match="garbled parameter"):
+        read_netlist(CASES / "netlist_garbled.spice")
+
+
+def test_the_reader_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(AssertionError, match="missing"):
+        read_netlist(tmp_path / "none.spice")
+
+
+# OTA
+
 def test_every_ota_transistor_is_drawn_as_listed():
     drawn = tcl_table("ota_devices")
-    devices = {name: record for name, record in schematic("ota").items()
-               if record[1] in ("nmos", "pmos")}
+    devices = devices_of("ota", "nmos", "pmos")
     assert sorted(drawn) == sorted(devices)
     for name, (nets, kind, params) in devices.items():
         fields = drawn[name]
@@ -69,7 +147,7 @@ def test_every_ota_transistor_is_drawn_as_listed():
 
 def test_every_ota_resistor_is_drawn_as_listed():
     drawn = tcl_table("ota_resistors")
-    devices = {name: record for name, record in schematic("ota").items() if record[1] == "rppd"}
+    devices = devices_of("ota", "rppd")
     assert sorted(drawn) == sorted(devices)
     for name, (nets, _, params) in devices.items():
         w, l, upper, lower = drawn[name]
@@ -80,7 +158,7 @@ def test_every_ota_resistor_is_drawn_as_listed():
 
 def test_every_ota_capacitor_is_within_one_percent():
     drawn = tcl_table("ota_capacitors")
-    devices = {name: record for name, record in schematic("ota").items() if record[1] == "cmim"}
+    devices = devices_of("ota", "cmim")
     assert sorted(drawn) == sorted(devices)
     for name, (nets, _, params) in devices.items():
         side, units, top, bottom = drawn[name]
@@ -92,8 +170,17 @@ def test_every_ota_capacitor_is_within_one_percent():
         assert [top, bottom] == nets, f"{name}: plates"
 
 
+def test_every_ota_port_reaches_the_east_edge():
+    ports = netlist("ota")[0]
+    drawn = tcl_value("ota_ports")
+    assert sorted(drawn) == sorted(set(ports) - {"vdd", "vss"})
+
+
+# CMFB
+
 def test_the_cmfb_is_drawn_as_listed():
-    devices = schematic("cmfb")
+    devices = devices_of("cmfb", "nmos", "pmos", "cmim")
+    assert len(devices) == 21, "the layout draws 16 switches, Mref and 4 capacitors"
     switch = dict(zip(*[iter(tcl_value("cmfb_nswitch"))] * 2))
     pswitch = dict(zip(*[iter(tcl_value("cmfb_pswitch"))] * 2))
     reference = dict(zip(*[iter(tcl_value("cmfb_reference"))] * 2))
@@ -102,12 +189,25 @@ def test_the_cmfb_is_drawn_as_listed():
             side = float(tcl_value("cmfb_sense" if name.startswith("Cc") else "cmfb_refresh")[0])
             assert side == pytest.approx(microns(params["w"])), name
             continue
-        if kind not in ("nmos", "pmos"):
-            continue
         sizes = reference if name == "Mref" else switch if kind == "nmos" else pswitch
         assert float(sizes["w"]) == pytest.approx(microns(params["w"])), name
         assert float(sizes["l"]) == pytest.approx(microns(params["l"])), name
 
+
+# core
+
+def test_the_core_joins_its_leaves_by_name():
+    ports, devices = netlist("core")
+    assert ports == CORE_PORTS
+    ota_ports = netlist("ota")[0]
+    cmfb_ports = netlist("cmfb")[0]
+    renamed = {"vcmfb": "vcmfb_sink", "rst": "p1", "rst_b": "p1b"}
+    assert devices["ota"][1] == "ota" and devices["cmfb"][1] == "cmfb"
+    assert devices["ota"][0] == [renamed.get(pin, pin) for pin in ota_ports]
+    assert devices["cmfb"][0] == cmfb_ports
+
+
+# guards of the checks above
 
 def test_a_changed_size_is_caught():
     listed = AREA_FF * 44.7 * 44.7 + EDGE_FF * 4 * 44.7
