@@ -9,6 +9,9 @@ DRAWN := bias cmfb tgate topswitch sampcaps clkbuf
 TYPED := $(basename $(notdir $(wildcard cells/*.cir)))
 LEAVES := $(DRAWN) $(TYPED)
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
+# the drawn cells again without their wire loads, for LVS
+LVS_NETLISTS := $(patsubst %,build/netlist_lvs/%.spice,ota cmfb core)
+CORE_CONFIG := signoff/core.toml
 PYTHON ?= python3
 
 # map the short corner names onto the locked ones
@@ -31,7 +34,7 @@ cells/%.sch cells/%.sym: cells/%.cir tools/mksch.py
 	$(PYTHON) tools/mksch.py $<
 
 # type out the typed leaves, then netlist every leaf from its schematic
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(LVS_NETLISTS)
 
 # XSCHEM_USER_LIBRARY_PATH lets a schematic such as core.sch find the leaf symbols in cells/
 build/netlist/%.spice: cells/%.sch cells/%.sym
@@ -39,8 +42,14 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/netlist $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
 
+# xschem leaves out every instance marked lvs_ignore=open once lvs_ignore is set
+build/netlist_lvs/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist_lvs $(HOME)/.xschem
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' -n -s -q -x -o build/netlist_lvs $< >build/netlist_lvs/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no LVS netlist for $*"; cat build/netlist_lvs/$*.log; exit 1; }
+
 # core.sch is drawn by hand and holds the OTA and CMFB leaves
-build/netlist/core.spice: cells/ota.sch cells/ota.sym cells/cmfb.sch cells/cmfb.sym
+build/netlist/core.spice build/netlist_lvs/core.spice: cells/ota.sch cells/ota.sym cells/cmfb.sch cells/cmfb.sym
 
 sim: netlist
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) settle --corner $$corner --samples 0 || exit 1; done
@@ -61,9 +70,15 @@ trimcodes: netlist
 trim: netlist
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) trim --corner $$corner || exit 1; done
 
+# run every check even after one fails, and fail at the end if any did
 test: netlist
-	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	$(MAKE) --no-print-directory layout || status=1; \
+	$(MAKE) --no-print-directory kitrules || status=1; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	exit $$status
 
 # Magic stays at its prompt after a script error, so it reads /dev/null and every GDS is checked
 layout:

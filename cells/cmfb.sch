@@ -136,7 +136,7 @@ C {opin.sym} 1900 0 0 0 {name=p5 lab=vcmfb}
 N 1300 0 1300 70 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 100 2 0 {name=Ccn model=cap_cmim spiceprefix=X w=11.5u l=11.5u m=1}
 T {Matched to Ccp} 1320 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1760 60 0 0 {name=Cw2 model=cparasitic spiceprefix=X C=10f}
+C {sg13g2_pr/cap_cpara.sym} 1760 60 0 0 {name=Cw2 model=cparasitic spiceprefix=X C=10f lvs_ignore=open}
 T {Estimated wire load} 1780 100 0 0 0.2 0.2 {}
 N 1760 0 1760 30 {}
 N 1760 90 1760 860 {}
@@ -247,7 +247,7 @@ T {Same 1 um length as the third-stage sinks. The OTA's
 replica gives a tenth of a sink's current, and the sinks
 sit at 0.6 V against this diode's 0.45 V, so 1.35 um
 puts the output common mode at 0.6 V at tt} 420 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 160 780 0 0 {name=Cw1 model=cparasitic spiceprefix=X C=5f}
+C {sg13g2_pr/cap_cpara.sym} 160 780 0 0 {name=Cw1 model=cparasitic spiceprefix=X C=5f lvs_ignore=open}
 T {Estimated wire load} 40 820 0 0 0.2 0.2 {}
 N 160 740 160 750 {}
 N 160 810 160 860 {}

@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "core.tcl"
 NETLISTS = ROOT / "build" / "netlist"
+LVS_NETLISTS = ROOT / "build" / "netlist_lvs"
 CASES = Path(__file__).parent / "cases"
 
 # cap_cmim per um^2 and per um of edge (the kit's cmim_core model, CJ and CJSW)
@@ -103,6 +104,12 @@ def microns(value):
 
 def cmim_ff(side):
     return AREA_FF * side * side + EDGE_FF * 4 * side
+
+
+def sch_ignored(cell):
+    """Instances that cells/CELL.sch leaves out of the LVS netlist."""
+    text = (ROOT / "cells" / f"{cell}.sch").read_text()
+    return set(re.findall(r"\{name=(\w+)[^}]*\blvs_ignore=open\b", text))
 
 
 # reader
@@ -205,6 +212,24 @@ def test_the_core_joins_its_leaves_by_name():
     assert devices["ota"][1] == "ota" and devices["cmfb"][1] == "cmfb"
     assert devices["ota"][0] == [renamed.get(pin, pin) for pin in ota_ports]
     assert devices["cmfb"][0] == cmfb_ports
+
+
+# LVS netlists
+
+@pytest.mark.parametrize("cell", ["ota", "cmfb"])
+def test_the_lvs_netlist_leaves_out_only_the_marked_loads(cell):
+    plain = read_netlist(NETLISTS / f"{cell}.spice")[cell][1]
+    lvs = read_netlist(LVS_NETLISTS / f"{cell}.spice")[cell][1]
+    ignored = sch_ignored(cell)
+    assert all(plain[name][1] == "cwire" for name in ignored), "only wire loads are left out"
+    assert sorted(lvs) == sorted(set(plain) - ignored)
+    assert all(lvs[name] == plain[name] for name in lvs)
+
+
+def test_the_cmfb_lvs_netlist_has_no_wire_load():
+    lvs = read_netlist(LVS_NETLISTS / "cmfb.spice")["cmfb"][1]
+    assert [name for name, record in lvs.items() if record[1] == "cwire"] == []
+    assert len(sch_ignored("cmfb")) == 2
 
 
 # guards of the checks above
