@@ -70,15 +70,16 @@ trimcodes: netlist
 trim: netlist
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) trim --corner $$corner || exit 1; done
 
-# run every check even after one fails, and fail at the end if any did
+# Run every check even after one fails, and fail at the end if any did. Each check has a line
+# of its own, because make -n runs every line that calls $(MAKE).
 test: netlist
-	@status=0; \
-	$(PYTHON) -m pytest -q tests || status=1; \
-	signoff run $(CONFIG) || status=1; \
-	$(MAKE) --no-print-directory layout || status=1; \
-	$(MAKE) --no-print-directory kitrules || status=1; \
-	signoff run $(CORE_CONFIG) || status=1; \
-	exit $$status
+	@rm -f build/test.failed
+	$(PYTHON) -m pytest -q tests || touch build/test.failed
+	signoff run $(CONFIG) || touch build/test.failed
+	$(MAKE) --no-print-directory layout || touch build/test.failed
+	$(MAKE) --no-print-directory kitrules || touch build/test.failed
+	signoff run $(CORE_CONFIG) || touch build/test.failed
+	@if test -e build/test.failed; then echo "make test: a check failed"; exit 1; fi
 
 # Magic stays at its prompt after a script error, so it reads /dev/null and every GDS is checked
 layout:

@@ -71,7 +71,7 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 On a fresh clone, with the tools above installed:
 
     make sim CORNER=tt      # the settle bench: the whole sample-and-hold at one corner
-    make test               # pytest, then signoff run signoff/comdaf.toml
+    make test               # pytest, both sign-offs, the core layout and its kit rules
 
 `CORNER` takes a corner name (tt, ss_hot, ss_cold, ff_cold) or a process (ss runs both slow
 corners, ff runs ff_cold).
@@ -84,7 +84,7 @@ corners, ff runs ff_cold).
 | `make mismatch` | settle bench at tt with the ten mismatch samples |
 | `make trim CORNER=ss` | trim bench at a corner |
 | `make trimcodes` | reruns the trim bench at tt, ss_hot and ff_cold and rewrites spice/trim_codes.spice |
-| `make test` | every test and the whole sign-off |
+| `make test` | pytest, `signoff run signoff/comdaf.toml`, `make layout`, `make kitrules` and `signoff run signoff/core.toml`, each run even when one before it fails, and fails if any of them failed |
 | `make layout` | draws the core with layout/core.tcl in Magic, writes build/layout/cmfb.gds, ota.gds and core.gds, and adds the rppd layers that Magic leaves out (layout/extblock.py) |
 | `make kitrules` | checks LU.b and the wide-metal spacings on build/layout/core.gds with tools/kitrules.py |
 | `make picture` | renders doc/core_layout.png from build/layout/core.gds with KLayout (layout/render.py) |
@@ -135,20 +135,25 @@ sizes stand at the top of its part of the script. The picture doc/core_layout.pn
 ### OTA
 
 Every OTA transistor is drawn as equal units of its fingers, each unit a generator cell with
-its own guard ring, and units of one size abut. The rows, from the bottom up, hold the
-third-stage sinks and the second-stage tail, the second-stage pair with the first-stage sensors,
-the first-stage loads with the DFC loads and the NMOS resets, the three rppd, the input pair in
-two rows, the tail mirror, the bias mirrors with the PMOS resets, the second-stage loads, and
-the third stage with the DFC block. The a half stands west of the centre line and the b half is
-its mirror image.
+its own guard ring, and units of one size abut. The rows, from the bottom up, hold the sensor
+diode Msx in two rows, the third-stage sinks and the second-stage tail, the second-stage pair
+with the first-stage sensors, the first-stage loads with the DFC loads and the NMOS resets, the
+two nulling rppd, the input pair in two rows, the tail mirror, the bias mirrors with the PMOS
+resets, the second-stage loads, and the third stage with the DFC block and the CMFB-reference
+replica. The a half stands west of the centre line and the b half is its mirror image.
 
 | Devices | Arrangement |
 |---|---|
-| M1a, M1b | 2 by 4 units of 2 fingers in two rows, common centroid (D A B B A D over D B A A B D), a dummy unit tied to vs1 at each end |
-| M2a, M2b | A B B A A B B A in one row |
-| Mt1 and Mbp1, Mt2 and Mbn2 | the reference unit among the 1-finger tail units |
+| M1a, M1b | 2 by 10 units of 2 fingers in two rows, common centroid (D A B B A A B B A A B D over D B A A B B A A B B A D), a dummy unit tied to vs1 at each end |
+| M2a, M2b | 6 units of 4 fingers each, A B B A A B B A A B B A in one row |
+| M1sa, M1sb | 2 units of 4 fingers each, A B at the west end of the M2 row and B A at the east end |
+| Msx | 8 units of 8 fingers, 4 in each of the two bottom rows |
+| Mt1 and Mbp1 | the reference unit among the 18 tail units of 1 finger |
+| Mt2 and Mbn2 | the reference unit among the 15 tail units of 4 fingers |
 | Mbp2, Mbp3, Mbp4 | Mbp3 Mbp4 Mbp2 Mbp4 Mbp3 |
+| Mr1p, Mr2p | 3 units of 4 fingers and 1 unit of 6 fingers on each side of the bias mirrors |
 | M2da, M2xa and their b twins | diode and cross-coupled units alternating within each half |
+| M3ra, M3rb | one unit at each end of the third-stage row, M3ra beside M3a and M3rb beside M3b |
 | M1la, Mbn1, M1lb; M4 loads | reference between the two loads; diode and cross-coupled loads side by side |
 | Cm1a, Coa and twins | 2 by 2 arrays of cap_cmim units in a column on the outer side of each half |
 
@@ -162,8 +167,10 @@ The vss rails run to a Metal1 bar on the west side and a strap under the OTA, th
 bar on the east side. The script refuses a routing shape that comes within 0.22 um of a shape of
 another net, and a device whose drawn fingers differ from the schematic.
 
-Magic writes rppd without its EXTBlock (111/0) and without pSD over the resistor, and without
-them the resistor is no device. layout/extblock.py adds both to the GDS.
+A capacitor's tap runs in the channel nearest the middle of its column whose height keeps clear
+of every track of the plate's net, because the tap's Via4 must not land on a Via3 of the net's
+column. Magic writes rppd without its EXTBlock (111/0) and without pSD over the resistor, and
+without them the resistor is no device. layout/extblock.py adds both to the GDS.
 
 Cm1 and Co exceed the 30 um side of a cap_cmim unit, so each is drawn as four units. The units
 come within 0.1% of the schematic's single plate.
@@ -177,8 +184,10 @@ come within 0.1% of the schematic's single plate.
 ### Core
 
 cells/core.sch is drawn by hand and instantiates the ota and cmfb symbols. The CMFB stands east
-of the OTA, and the OTA's outputs and its rst and rst_b (the phases p1 and p1b) climb to the
-CMFB's pins on Metal4 columns in the gap between them. Every port is labelled in the top cell.
+of the OTA, and the OTA's outputs, its rst and rst_b (the phases p1 and p1b) and its ib_cmfb
+climb to the CMFB's pins on Metal4 columns in the gap between them. The OTA's replica M3ra and
+M3rb drives ib_cmfb into the CMFB's sink-gate reference, so ib_cmfb is no port of the core.
+Every port is labelled in the top cell.
 
 | Port | Layer | Connects |
 |---|---|---|
@@ -187,22 +196,35 @@ CMFB's pins on Metal4 columns in the gap between them. Every port is labelled in
 | outp, outn | Metal3 | OTA outputs, joined to the CMFB's sense inputs |
 | vcmfb | Metal3 | CMFB output (sense-capacitor node) |
 | vcmfb_sink | Metal3 | OTA third-stage sink gates |
-| vcm, ib_cmfb, p2, p2b | Metal3 | CMFB pins |
+| vcm, p2, p2b | Metal3 | CMFB pins |
 | p1, p1b | Metal3 | CMFB pins, and the OTA's rst and rst_b |
 
 vcmfb and vcmfb_sink are two nets in `core`. The level above joins them, so that a loop bench
 can break the common-mode loop between them.
 
 signoff/core.toml holds the drawn core to the specification's core rows. Its gain bench
-(benches/core_gain.sp) feeds the core from 10 uA bench sources in place of the bias cell,
-holds the outputs at 0.85 V and 0.35 V (and the reverse) with DC servos made of 1e12 H
+(benches/core_gain.sp) feeds ib_ota1 and ib_ota2 from 10 uA bench sources in place of the bias
+cell, holds the outputs at 0.85 V and 0.35 V (and the reverse) with DC servos made of 1e12 H
 inductors, puts the CMFB in its hold state, and prints gain_db at 100 Hz, the worse of the two
-signs. The servo's largest error is a figure with a row of its own.
+signs. The servo's largest error is a figure with a row of its own. The figures below are from
+the extracted core, by `signoff sim signoff/core.toml gain --corner CORNER`.
 
-For LVS the OTA and CMFB schematics must lose their cwire wire loads, which LVS refuses as ideal
-elements, and the OTA's schematic should list Cm1 and Co as the drawn units (4 units each, as in
-the table above). Until then LVS of the core fails on the wire loads, and the match is shown on
-copies of the two schematics without them.
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| gain_db | at least 75 dB | 80.4 dB | 76.3 dB | 74.1 dB | 82.8 dB |
+| servo_err_mv | at most 5 mV | 0.17 mV | 0.57 mV | 0.43 mV | 0.22 mV |
+
+The gain at ss_cold is 74.1 dB on the core's schematic as well, so the shortfall there is the
+OTA's own and not the layout's.
+
+LVS compares the layout with the netlists in build/netlist_lvs, which `make netlist` writes
+beside build/netlist with xschem's lvs_ignore variable set. xschem then leaves out every
+instance that carries the attribute `lvs_ignore=open`, and every cwire wire load in a drawn
+cell must carry it, because LVS refuses a wire load as an ideal element. The schematics keep
+their wire loads for the schematic benches. The CMFB's wire loads carry the attribute, and the
+OTA's do not yet, so LVS of the core fails on them. With them marked, 68 devices and 15 ports
+match. LVS merges the four units of Cm1 and of Co and matches each to the schematic's single
+plate within its 1% tolerance.
 
 ### CMFB
 
@@ -213,7 +235,7 @@ joined by Metal1 rails. Drains and sources run on Metal2 from the NMOS to the PM
 Metal2 to their phase tracks, and every net is a Metal3 track. The four cap_cmim stand in one row
 above, and each plate comes down to its track on Metal4, the bottom plate through a Metal5 tab and
 the top plate through a TopMetal1 strap and TopVia1. The sink-gate reference is drawn at its
-schematic size, w = 1.66 um and l = 2 um.
+schematic size, w = 1.35 um and l = 1 um.
 
 | CMFB port | Layer | Place |
 |---|---|---|
