@@ -16,7 +16,7 @@ and a constant-gm bias with a 4-bit rppd trim feeds the OTA. It is meant to sett
                 └───o/o──── voutp ◄───────────────── │ OTA │ ──► voutp, voutn (1 pF loads)
                    phi2 TG (3 in parallel)    inp ──► │     │ ◄── vcmfb ◄── SC CMFB ◄── vcm (0.6 V)
   vinn, its Cs, inp and voutn mirror this side.
-  bias (constant-gm, trim0..3, itest) ──► ib_ota1, ib_ota2, ib_cmfb
+  bias (constant-gm, trim0..3, itest) ──► ib_ota1, ib_ota2 (the OTA feeds the CMFB's ib_cmfb)
   phi1, phi1a, phi2 ──► clkbuf ──► true and complement of every phase
 ```
 
