@@ -6,8 +6,7 @@
 .subckt sh_loop vdd vss vinp vinn voutp voutn vcm vcm_top phi1 phi1a phi2 trim0 trim1 trim2 trim3 itest
 xring vdd vss vinp vinn voutp voutn vcm_top phi1 phi1a phi2 trim0 trim1 trim2 trim3 itest
 + topp topn botp botn ib_ota1 ib_ota2 p1 p1b p2 p2b ring
-xota vdd vss gate_inp gate_inn voutp voutn gate_fb p1 p1b ib_ota1 ib_ota2 ib_cmfb ota
-xcmfb vdd vss voutp voutn vcmfb vcm ib_cmfb p1 p1b p2 p2b cmfb
+xcore vdd vss gate_inp gate_inn voutp voutn vcmfb gate_fb vcm ib_ota1 ib_ota2 p1 p1b p2 p2b core
 
 * break: zero-volt sources from the driving side to the gate side, current injection into the gate side
 vbrk_p topn gate_inp dc 0 ac 0
@@ -25,8 +24,10 @@ vhold fbfix 0 dc 0
 xdut vdd 0 vinp vinn voutp voutn vcm vcm_top phi1 phi1a phi2 trim0 trim1 trim2 trim3 itest sh_loop
 
 * Inner probes
+* The drawn core's devices lose their names in extraction, so the first-stage tail is held by its
+* common-source node: with the inputs within 1 mV, 1 mV there keeps the tail within about 4%.
 .control
-set tail = n.xdut.xota.xmt1.nsg13_lv_pmos
+set tail = v(xdut.xcore.xota.vs1)
 .endc
 
 * equal charge kick into both outputs, off until the kick test
@@ -35,10 +36,10 @@ ikn 0 voutn pulse(0 0 5n 0.1n 0.1n 1n 1)
 .include $ROOT/benches/hold_sources.inc
 
 .control
-save v(vdd) v(voutp) v(voutn) v(xdut.topp) v(xdut.topn) v(xdut.botp) v(xdut.botn) v(xdut.vcmfb) @{$tail}[ids]
+save v(vdd) v(voutp) v(voutn) v(xdut.topp) v(xdut.topn) v(xdut.botp) v(xdut.botn) v(xdut.vcmfb) $tail
 tran 0.1n 897.8n
 set tranplot = $curplot
-let tail_i = @{$tail}[ids]
+let tail_v = $tail
 let cs_p = v(xdut.topp) - v(xdut.botp)
 let cs_n = v(xdut.topn) - v(xdut.botn)
 let cc_p = v(voutp) - v(xdut.vcmfb)
@@ -50,7 +51,7 @@ alter @vfbctl[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vph1[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vph1a[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vph2[pulse] = [ $&vhigh $&vhigh 0 1n 1n 1 2 ]
-save all @{$tail}[ids]
+save all
 
 * break the loop after the zero, +FS and -FS holds, keeping the worst of each figure
 set names = ( zero plus minus )
@@ -60,7 +61,7 @@ set found_f180 = 0
 set found_cm = 0
 set op_in = 0
 set op_out = 0
-set op_tail = 0
+set op_vs1 = 0
 set pm_worst = 360
 set gm_worst = 1000
 set ugf_low = 1e12
@@ -82,7 +83,7 @@ foreach end_time 697.8n 797.8n 897.8n
   meas tran end_op find v(voutp) at=$end_time
   meas tran end_on find v(voutn) at=$end_time
   meas tran end_fb find v(xdut.vcmfb) at=$end_time
-  meas tran end_tail find tail_i at=$end_time
+  meas tran end_tail find tail_v at=$end_time
   set tr_inp = "$&end_inp"
   set tr_inn = "$&end_inn"
   set tr_op = "$&end_op"
@@ -110,18 +111,18 @@ foreach end_time 697.8n 797.8n 897.8n
   let op_op = v(voutp)
   let op_on = v(voutn)
   let op_fb = v(xdut.vcmfb)
-  let op_tail_i = @{$tail}[ids]
-  echo "$hold transient: inp $tr_inp inn $tr_inn outp $tr_op outn $tr_on vcmfb $tr_fb tail $tr_tail"
-  echo "$hold op:        inp $&op_inp inn $&op_inn outp $&op_op outn $&op_on vcmfb $&op_fb tail $&op_tail_i"
+  let op_tail_v = $tail
+  echo "$hold transient: inp $tr_inp inn $tr_inn outp $tr_op outn $tr_on vcmfb $tr_fb tail node $tr_tail"
+  echo "$hold op:        inp $&op_inp inn $&op_inn outp $&op_op outn $&op_on vcmfb $&op_fb tail node $&op_tail_v"
   let dev_in = 1000 * max(abs(op_inp - $tr_inp), abs(op_inn - $tr_inn))
   let dev_out = 1000 * max(max(abs(op_op - $tr_op), abs(op_on - $tr_on)), abs(op_fb - $tr_fb))
-  let dev_tail = 100 * abs(op_tail_i / $tr_tail - 1)
+  let dev_vs1 = 1000 * abs(op_tail_v - $tr_tail)
   let op_in = max($op_in, dev_in)
   let op_out = max($op_out, dev_out)
-  let op_tail = max($op_tail, dev_tail)
+  let op_vs1 = max($op_vs1, dev_vs1)
   set op_in = "$&op_in"
   set op_out = "$&op_out"
-  set op_tail = "$&op_tail"
+  set op_vs1 = "$&op_vs1"
   set fbop = "$&op_fb"
 
   * differential loop, voltage injection
@@ -253,7 +254,7 @@ end
 * figures, worst of the three holds
 echo "op_in_mv = $op_in"
 echo "op_out_mv = $op_out"
-echo "op_tail_pct = $op_tail"
+echo "op_vs1_mv = $op_vs1"
 echo "kick_decay_pct = $decay_worst"
 if $found_ugf eq 3
   echo "pm_deg = $pm_worst"

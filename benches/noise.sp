@@ -3,8 +3,10 @@
 .include $ROOT/benches/hold.inc
 
 * Inner probes
+* The drawn core's devices lose their names in extraction, so the first-stage tail is held by its
+* common-source node, as in the loop bench.
 .control
-set tail = n.xdut.xota.xmt1.nsg13_lv_pmos
+set tail = v(xdut.xcore.xota.vs1)
 set cap_top = c.xdut.xring.xcaps.xc1.c1
 set cap_bottom = c.xdut.xring.xcaps.xc2.c1
 .endc
@@ -27,7 +29,7 @@ rtemp tsense 0 1meg
 set sqrnoise
 echo "# noise bench measurements" > noise.dat
 
-save v(vdd) v(voutp) v(voutn) v(xdut.topp) v(xdut.topn) v(xdut.botp) v(xdut.botn) v(xdut.vcmfb) v(tsense) @{$tail}[ids]
+save v(vdd) v(voutp) v(voutn) v(xdut.topp) v(xdut.topn) v(xdut.botp) v(xdut.botn) v(xdut.vcmfb) v(tsense) $tail
 
 * run to the end of the zero hold
 tran 0.1n 697.8n
@@ -43,7 +45,7 @@ let tr_inn = v(xdut.topp)[k]
 let tr_op = v(voutp)[k]
 let tr_on = v(voutn)[k]
 let tr_fb = v(xdut.vcmfb)[k]
-let tr_tail = @{$tail}[ids][k]
+let tr_tail = $tail[k]
 set tranplot = $curplot
 
 * hold the phases and the capacitor voltages
@@ -77,16 +79,16 @@ let op_inn = v(xdut.topp)
 let op_op = v(voutp)
 let op_on = v(voutn)
 let op_fb = v(xdut.vcmfb)
-let op_tail = @{$tail}[ids]
+let op_tail = $tail
 let temp_c = v(tsense)
-echo "transient: inp $&tr_inp inn $&tr_inn outp $&tr_op outn $&tr_on vcmfb $&tr_fb tail $&tr_tail"
-echo "op:        inp $&op_inp inn $&op_inn outp $&op_op outn $&op_on vcmfb $&op_fb tail $&op_tail"
+echo "transient: inp $&tr_inp inn $&tr_inn outp $&tr_op outn $&tr_on vcmfb $&tr_fb tail node $&tr_tail"
+echo "op:        inp $&op_inp inn $&op_inn outp $&op_op outn $&op_on vcmfb $&op_fb tail node $&op_tail"
 let dev_in = 1000 * max(abs(op_inp - tr_inp), abs(op_inn - tr_inn))
 let dev_out = 1000 * max(max(abs(op_op - tr_op), abs(op_on - tr_on)), abs(op_fb - tr_fb))
-let dev_tail = 100 * abs(op_tail / tr_tail - 1)
+let dev_vs1 = 1000 * abs(op_tail - tr_tail)
 echo "op_in_mv = $&dev_in"
 echo "op_out_mv = $&dev_out"
-echo "op_tail_pct = $&dev_tail"
+echo "op_vs1_mv = $&dev_vs1"
 
 * read the sampling capacitors at this corner and temperature
 let cs_top = @{$cap_top}[capacitance]

@@ -6,14 +6,14 @@ xdut vdd 0 vinp vinn voutp voutn vcm vcm_top phi1 phi1a phi2 trim0 trim1 trim2 t
 * Inner probes
 .ic v(xdut.vcmfb)=0.5 v(xdut.topp)={vcm_top} v(xdut.topn)={vcm_top}
 .control
-set top_p = xdut.topp
-set top_n = xdut.topn
-set n1a = xdut.xota.n1a
-set n1b = xdut.xota.n1b
-set n2a = xdut.xota.n2a
-set n2b = xdut.xota.n2b
-set nda = xdut.xota.nda
-set ndb = xdut.xota.ndb
+set top_p = v(xdut.topp)
+set top_n = v(xdut.topn)
+set n1a = v(xdut.xcore.xota.n1a)
+set n1b = v(xdut.xcore.xota.n1b)
+set n2a = v(xdut.xcore.xota.n2a)
+set n2b = v(xdut.xcore.xota.n2b)
+set nda = v(xdut.xcore.xota.nda)
+set ndb = v(xdut.xcore.xota.ndb)
 .endc
 
 * supply and the trim code of this process
@@ -49,7 +49,7 @@ rtemp tsense 0 1meg
 
 .control
 save v(voutp) v(voutn) v(vinp) v(vinn) v(vcms) i(vdd) i(vit) v(tsense)
-save v($top_p) v($top_n) v($n1a) v($n1b) v($n2a) v($n2b) v($nda) v($ndb)
+save $top_p $top_n $n1a $n1b $n2a $n2b $nda $ndb
 tran 0.1n 1500n
 
 * end-of-hold outputs and sampled inputs of the last five periods
@@ -79,8 +79,8 @@ meas tran tbench avg v(tsense) from=1000n to=1500n
 meas tran vcmref avg v(vcms) from=1000n to=1500n
 
 * stage differentials at the end of the last sampling phase
-let d1 = v($n1a) - v($n1b)
-let d2 = v($n2a) - v($n2b)
+let d1 = $n1a - $n1b
+let d2 = $n2a - $n2b
 meas tran n1diff find d1 at=1447.8n
 meas tran n2diff find d2 at=1447.8n
 
@@ -91,13 +91,13 @@ let past_edge = (phase ge 51n) & (phase le 98n) & (time ge 1000n)
 let out_hold = 1 - in_hold
 
 * inner-node extremes and lowest top plate in hold
-let n1_lo = min(vecmin(v($n1a) + 9 * out_hold), vecmin(v($n1b) + 9 * out_hold))
-let n1_hi = max(vecmax(v($n1a) - 9 * out_hold), vecmax(v($n1b) - 9 * out_hold))
-let n2_lo = min(vecmin(v($n2a) + 9 * out_hold), vecmin(v($n2b) + 9 * out_hold))
-let n2_hi = max(vecmax(v($n2a) - 9 * out_hold), vecmax(v($n2b) - 9 * out_hold))
-let nd_lo = min(vecmin(v($nda) + 9 * out_hold), vecmin(v($ndb) + 9 * out_hold))
-let nd_hi = max(vecmax(v($nda) - 9 * out_hold), vecmax(v($ndb) - 9 * out_hold))
-let top_lo = min(vecmin(v($top_p) + 9 * out_hold), vecmin(v($top_n) + 9 * out_hold))
+let n1_lo = min(vecmin($n1a + 9 * out_hold), vecmin($n1b + 9 * out_hold))
+let n1_hi = max(vecmax($n1a - 9 * out_hold), vecmax($n1b - 9 * out_hold))
+let n2_lo = min(vecmin($n2a + 9 * out_hold), vecmin($n2b + 9 * out_hold))
+let n2_hi = max(vecmax($n2a - 9 * out_hold), vecmax($n2b - 9 * out_hold))
+let nd_lo = min(vecmin($nda + 9 * out_hold), vecmin($ndb + 9 * out_hold))
+let nd_hi = max(vecmax($nda - 9 * out_hold), vecmax($ndb - 9 * out_hold))
+let top_lo = min(vecmin($top_p + 9 * out_hold), vecmin($top_n + 9 * out_hold))
 
 * largest slope of each output in hold, from 1 ns after the flip gates close
 let slope_p = abs(deriv(v(voutp))) * past_edge

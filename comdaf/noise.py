@@ -12,15 +12,17 @@ LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
 # Device groups of the sample-and-hold, matched against ngspice's device paths in order
 GROUPS = (
     ("capacitor series resistance", r"^r\..*\.r1$"),
-    ("first stage", r"^[a-z]\.xdut\.xota\.x(m1|mt1\.|rs|msx)"),
-    ("nulling resistors", r"^[a-z]\.xdut\.xota\.xrz[a-z]*\."),
-    ("second stage", r"^[a-z]\.xdut\.xota\.x(m2|mt2\.)"),
-    ("DFC block", r"^[a-z]\.xdut\.xota\.xm4"),
-    ("third stage and CMFB", r"^[a-z]\.xdut\.(xota\.xm3|xcmfb\.)"),
-    ("switches", r"^[a-z]\.xdut\.(xring\.(xflip|xinp\.|xinn\.|xtop|xrst\.)|xota\.xmr)"),
-    ("bias", r"^[a-z]\.xdut\.(xring\.xbias\.|xota\.xmb)"),
+    ("first stage", r"^[a-z]\.xdut\.(xcore\.)?xota\.x(m1|mt1\.|rs|msx)"),
+    ("nulling resistors", r"^[a-z]\.xdut\.(xcore\.)?xota\.xrz[a-z]*\."),
+    ("second stage", r"^[a-z]\.xdut\.(xcore\.)?xota\.x(m2|mt2\.)"),
+    ("DFC block", r"^[a-z]\.xdut\.(xcore\.)?xota\.xm4"),
+    ("third stage and CMFB", r"^[a-z]\.xdut\.((xcore\.)?xota\.xm3|(xcore\.)?xcmfb\.)"),
+    ("switches", r"^[a-z]\.xdut\.(xring\.(xflip|xinp\.|xinn\.|xtop|xrst\.)|(xcore\.)?xota\.xmr)"),
+    ("bias", r"^[a-z]\.xdut\.(xring\.xbias\.|(xcore\.)?xota\.xmb)"),
     ("clock buffers", r"^[a-z]\.xdut\.xring\.xclk\."),
-    ("other OTA devices", r"^[a-z]\.xdut\.xota\."),
+    ("other OTA devices", r"^[a-z]\.xdut\.(xcore\.)?xota\."),
+    # extraction renumbers the drawn core's devices, so its stages can't be told apart by name
+    ("drawn core, extracted", r"^[a-z]\.xdut\.xcore\.x\d+"),
 )
 OTHER = "bench and other"
 TOTAL = "onoise_total"

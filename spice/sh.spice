@@ -7,10 +7,8 @@
 xring vdd vss vinp vinn voutp voutn vcm_top phi1 phi1a phi2 trim0 trim1 trim2 trim3 itest
 + topp topn botp botn ib_ota1 ib_ota2 p1 p1b p2 p2b ring
 
-* Amplifier: the p-side capacitor closes the loop on the inverting input
-xota vdd vss topn topp voutp voutn vcmfb p1 p1b ib_ota1 ib_ota2 ib_cmfb ota
-
-* Common-mode feedback
-xcmfb vdd vss voutp voutn vcmfb vcm ib_cmfb p1 p1b p2 p2b cmfb
+* Amplifier and common-mode feedback: the p-side capacitor closes the loop on the inverting input,
+* and vcmfb joins the CMFB's output to the sink gates
+xcore vdd vss topn topp voutp voutn vcmfb vcmfb vcm ib_ota1 ib_ota2 p1 p1b p2 p2b core
 
 .ends sh

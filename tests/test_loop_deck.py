@@ -68,7 +68,7 @@ def test_held_operating_point_matches_a_settled_transient(run_deck):
     run = loop(run_deck)
     assert run.figure("op_in_mv") < 0.2
     assert run.figure("op_out_mv") < 0.2
-    assert run.figure("op_tail_pct") < 0.01
+    assert run.figure("op_vs1_mv") < 0.2
 
 
 def test_held_operating_point_moves_from_an_unsettled_transient(run_deck):

@@ -187,6 +187,11 @@ def test_device_sources():
     ("r.xdut.xota.xcm1a.r1", "capacitor series resistance"),
     ("r.xlp.r1", "capacitor series resistance"),
     ("n.xdut.xota.xmspare.nsg13_lv_nmos", "other OTA devices"),
+    ("n.xdut.xcore.xota.xmsx.nsg13_lv_nmos", "first stage"),
+    ("n.xdut.xcore.xota.xm3ra.nsg13_lv_pmos", "third stage and CMFB"),
+    ("n.xdut.xcore.xcmfb.xmref.nsg13_lv_nmos", "third stage and CMFB"),
+    ("n.xdut.xcore.x117.nsg13_lv_nmos", "drawn core, extracted"),
+    ("n.xdut.xcore.x8.nr1", "drawn core, extracted"),
     ("rinp", noise.OTHER),
 ])
 def test_device_groups(device, group):

@@ -81,8 +81,14 @@ rcm cmf cmn {rcm}
 eop outp cmn x3 vss 0.5
 eon cmn outn x3 vss 0.5
 
-* the probed tail, a real device at fixed bias
+* the probed tail node, a real device at fixed bias
 vg1 g1 vss 0.6
-vd1 d1 vss 0.9
-xmt1 d1 g1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+vd1 vs1 vss 0.9
+xmt1 vs1 g1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 .ends ota
+
+* the core, as drawn: the amplifier and the CMFB with the common-mode loop open between them
+.subckt core vdd vss inp inn outp outn vcmfb vcmfb_sink vcm ib_ota1 ib_ota2 p1 p1b p2 p2b
+xota vdd vss inp inn outp outn vcmfb_sink p1 p1b ib_ota1 ib_ota2 ib_cmfb ota
+xcmfb vdd vss outp outn vcmfb vcm ib_cmfb p1 p1b p2 p2b cmfb
+.ends core

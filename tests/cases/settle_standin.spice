@@ -18,6 +18,11 @@ vnda nda vss pwl(0 0.3 1239n 0.3 1240n -0.3 1241n 0.3 1259n 0.3 1260n -0.1 1261n
 vndb ndb vss pwl(0 0.3 1459n 0.3 1460n 0.7 1461n 0.3 1498.9n 0.3 1499.2n 0.95 1499.5n 0.3)
 .ends ota_standin
 
+* the core around it, as the drawn cell names its amplifier
+.subckt core_standin vss
+xota vss ota_standin
+.ends core_standin
+
 .subckt sh vdd vss vinp vinn voutp voutn vcm vcm_top phi1 phi1a phi2 trim0 trim1 trim2 trim3 itest
 
 * loads that keep every driven port defined
@@ -50,5 +55,5 @@ vtopp topp vss pwl(0 0.3 1364n 0.3 1365n 0.05 1366n 0.3)
 vtopn topn vss pwl(0 0.3 1419n 0.3 1420n 0.02 1421n 0.3)
 rvcmfb vcmfb vss 1e12
 
-xota vss ota_standin
+xcore vss core_standin
 .ends sh
