@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Three-stage DFCFC OTA} 0 -420 0 0 0.4 0.4 {}
+T {Three-stage DFCFC OTA} 0 -180 0 0 0.4 0.4 {}
 T {Bias mirrors} 100 -60 0 0 0.3 0.3 {}
 T {First stage} 1250 -60 0 0 0.3 0.3 {}
 T {Second stage} 2300 -60 0 0 0.3 0.3 {}
@@ -13,14 +13,14 @@ T {Third stage, Cm1 and output capacitors} 4660 -60 0 0 0.3 0.3 {}
 T {CMFB reference replica} 5760 -60 0 0 0.3 0.3 {}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 1200 0 1 {name=p2 lab=vss}
-C {ipin.sym} 0 -330 0 0 {name=p3 lab=inp}
-C {ipin.sym} 0 -300 0 0 {name=p4 lab=inn}
+C {ipin.sym} 0 300 0 0 {name=p3 lab=inp}
+C {ipin.sym} 0 340 0 0 {name=p4 lab=inn}
 C {opin.sym} 6400 500 0 0 {name=p5 lab=outp}
 C {opin.sym} 6400 560 0 0 {name=p6 lab=outn}
-C {ipin.sym} 0 -270 0 0 {name=p7 lab=vcmfb}
-C {ipin.sym} 0 -240 0 0 {name=p8 lab=rst}
-C {ipin.sym} 0 -210 0 0 {name=p9 lab=rst_b}
-C {ipin.sym} 0 -180 0 0 {name=p10 lab=ib_ota1}
+C {ipin.sym} 0 400 0 0 {name=p7 lab=vcmfb}
+C {ipin.sym} 0 460 0 0 {name=p8 lab=rst}
+C {ipin.sym} 0 500 0 0 {name=p9 lab=rst_b}
+C {ipin.sym} 0 560 0 0 {name=p10 lab=ib_ota1}
 C {ipin.sym} 0 160 0 0 {name=p11 lab=ib_ota2}
 C {opin.sym} 6400 180 0 0 {name=p12 lab=ib_cmfb}
 N 0 0 6040 0 {}
@@ -228,12 +228,12 @@ N 1740 800 1740 850 {}
 C {lab_pin.sym} 1740 850 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1230 1080 0 0 {name=M1la model=sg13_lv_nmos spiceprefix=X w=3u l=1u ng=1 m=1}
 T {60 uA load at low gm/Id,
-its noise below the pair's} 1265 965 0 0 0.2 0.2 {}
+its noise below the pair's} 1265 995 0 0 0.2 0.2 {}
 N 1250 1110 1250 1200 {}
 N 1250 1080 1260 1080 {}
 N 1260 1080 1260 1200 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1970 1080 0 1 {name=M1lb model=sg13_lv_nmos spiceprefix=X w=3u l=1u ng=1 m=1}
-T {Matched load} 1820 965 0 0 0.2 0.2 {}
+T {Matched load} 1940 1015 0 1 0.2 0.2 {}
 N 1950 1110 1950 1200 {}
 N 1950 1080 1940 1080 {}
 N 1940 1080 1940 1200 {}
@@ -255,9 +255,9 @@ N 2350 180 2350 330 {}
 N 2350 330 2350 600 {}
 N 2350 600 2350 850 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2630 100 0 1 {name=M2xa model=sg13_lv_pmos spiceprefix=X w=53u l=0.2u ng=10 m=1}
-T {Cross-coupled half, cancels
-the diode for differential
-signals} 2620 135 0 0 0.2 0.2 {}
+T {Cross-coupled half,
+cancels the diode for
+differential signals} 2600 135 0 1 0.2 0.2 {}
 N 2610 70 2610 0 {}
 N 2610 100 2600 100 {}
 N 2600 100 2600 0 {}
@@ -265,7 +265,7 @@ N 2650 100 2670 100 {}
 C {lab_pin.sym} 2670 100 0 1 {name=l24 sig_type=std_logic lab=n2b}
 N 2610 130 2610 180 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2810 100 0 0 {name=M2xb model=sg13_lv_pmos spiceprefix=X w=53u l=0.2u ng=10 m=1}
-T {Cross-coupled half} 2680 195 0 0 0.2 0.2 {}
+T {Cross-coupled half} 2845 140 0 0 0.2 0.2 {}
 N 2830 70 2830 0 {}
 N 2830 100 2840 100 {}
 N 2840 100 2840 0 {}
@@ -335,7 +335,7 @@ N 2350 880 2360 880 {}
 N 2360 880 2360 940 {}
 C {lab_pin.sym} 2360 940 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3110 880 0 1 {name=M2b model=sg13_lv_nmos spiceprefix=X w=144u l=0.5u ng=24 m=1}
-T {Matched pair} 2990 800 0 0 0.2 0.2 {}
+T {Matched pair} 3080 825 0 1 0.2 0.2 {}
 N 3090 910 3090 980 {}
 N 3130 880 3170 880 {}
 C {lab_pin.sym} 3170 880 0 1 {name=l36 sig_type=std_logic lab=n1b}
@@ -425,7 +425,7 @@ N 3450 1000 3710 1000 {}
 C {lab_wire.sym} 3600 1000 0 0 {name=l48 sig_type=std_logic lab=nda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3730 1080 0 1 {name=M4xa model=sg13_lv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
 T {Cross-coupled half keeps
-the differential load small} 3725 880 0 0 0.2 0.2 {}
+the differential load small} 3690 1125 0 1 0.2 0.2 {}
 N 3710 1050 3710 1000 {}
 N 3710 1110 3710 1200 {}
 N 3710 1080 3700 1080 {}
@@ -433,7 +433,7 @@ N 3700 1080 3700 1200 {}
 N 3750 1080 3770 1080 {}
 C {lab_pin.sym} 3770 1080 0 1 {name=l49 sig_type=std_logic lab=ndb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3910 1080 0 0 {name=M4xb model=sg13_lv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
-T {Cross-coupled half} 3795 940 0 0 0.2 0.2 {}
+T {Cross-coupled half} 3950 1125 0 0 0.2 0.2 {}
 N 3930 1050 3930 1000 {}
 N 3930 1000 4190 1000 {}
 N 3930 1110 3930 1200 {}
