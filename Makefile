@@ -3,10 +3,8 @@
 CORNER ?= tt
 CONFIG := signoff/comdaf.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-# leaves drawn in xschem, and those typed out from a .cir
-DRAWN := bias cmfb tgate topswitch sampcaps clkbuf
-TYPED := $(basename $(notdir $(wildcard cells/*.cir)))
-LEAVES := $(DRAWN) $(TYPED)
+# leaves drawn in xschem
+LEAVES := ota bias cmfb tgate topswitch sampcaps clkbuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 
@@ -19,23 +17,27 @@ else
   CORNERS := $(CORNER)
 endif
 
-.PHONY: all netlist schematics sim corners mismatch trim trimcodes test noise layout extract postsim model datasheet clean
+.PHONY: all netlist schematic-png sim corners mismatch trim trimcodes test noise layout extract postsim model datasheet clean
 
 all: netlist
 
-schematics: $(TYPED:%=cells/%.sch)
-
-# applies only where a cells/NAME.cir exists
-cells/%.sch cells/%.sym: cells/%.cir tools/mksch.py
-	$(PYTHON) tools/mksch.py $<
-
-# type out the typed leaves, then netlist every leaf from its schematic
+# netlist every leaf from its schematic
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/netlist $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
+
+# render the OTA schematic for doc/
+# Set PDK to this kit, because the kit's xschemrc hangs under Xvfb when PDK names another one.
+schematic-png:
+	@mkdir -p $(HOME)/.xschem
+	rm -f doc/ota_schematic.png
+	PDK=ihp-sg13g2 xvfb-run -a xschem --rcfile $(XSCHEMRC) -q --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command "xschem zoom_full; xschem print png doc/ota_schematic.png 3200 720; xschem exit closewindow force" \
+	  cells/ota.sch
+	@test -s doc/ota_schematic.png || { echo "xschem wrote no doc/ota_schematic.png"; exit 1; }
 
 sim: netlist
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) settle --corner $$corner --samples 0 || exit 1; done

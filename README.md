@@ -59,7 +59,8 @@ this machine, and one loop run, the longest bench, about 65 s.
 | xschem | netlists the leaf schematics |
 | ngspice 45 | every simulation |
 | `signoff` | the project's sign-off: it runs the benches at every corner and holds each figure to the specification's limits |
-| Python 3 with pytest | the trim and noise code and their tests, the schematic writer |
+| Python 3 with pytest | the trim and noise code and their tests |
+| xvfb-run (Debian's xvfb) | lets xschem render the OTA schematic without a display |
 
 Only a run of `signoff run signoff/comdaf.toml` that ends with SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
@@ -76,7 +77,8 @@ corners, ff runs ff_cold).
 
 | Target | What it does |
 |---|---|
-| `make netlist` | types out cells/ota.sch and ota.sym from cells/ota.cir, then netlists every leaf schematic into build/netlist |
+| `make netlist` | netlists every leaf schematic into build/netlist |
+| `make schematic-png` | renders cells/ota.sch to doc/ota_schematic.png |
 | `make sim CORNER=tt` | settle bench at a corner |
 | `make corners` | every transistor bench at the four corners |
 | `make mismatch` | settle bench at tt with the ten mismatch samples |
@@ -89,7 +91,7 @@ corners, ff runs ff_cold).
 
 | Cell | Source | Contents |
 |---|---|---|
-| ota | cells/ota.cir | PMOS pair with tail-surplus common-mode sensors, source-coupled NMOS second stage with diode and cross-coupled PMOS loads, PMOS class-A third stage with NMOS sinks on vcmfb, DFC block, crossed 3 pF Cm1 with 470 Ohm nulling resistors, 1 pF Cm2, 3.5 pF output capacitors, sampling-phase reset gates |
+| ota | cells/ota.sch | PMOS pair with tail-surplus common-mode sensors, source-coupled NMOS second stage with diode and cross-coupled PMOS loads, PMOS class-A third stage with NMOS sinks on vcmfb, DFC block, crossed 3 pF Cm1 with 470 Ohm nulling resistors, 1 pF Cm2, 3.5 pF output capacitors, sampling-phase reset gates |
 | cmfb | cells/cmfb.sch | 200 fF sense and 150 fF refresh capacitors, their gates, the sink-gate reference |
 | bias | cells/bias.sch | constant-gm core (K = 4) with start-up, 4-bit rppd trim, test mirror, cascoded current outputs |
 | tgate, topswitch | cells/tgate.sch, cells/topswitch.sch | CMOS transmission gate, NMOS top-plate switch |
@@ -98,13 +100,16 @@ corners, ff runs ff_cold).
 | ring | spice/ring.spice | clock buffers, bias, input and flip gates, top-plate switches, sampling capacitors, output reset (hand-written) |
 | sh | spice/sh.spice | the top level, ring with ota and cmfb (hand-written) |
 
-Every leaf except ota is drawn as an xschem schematic (cells/NAME.sch and NAME.sym), with the
-reason for each size written beside its device and the estimated wire loads beside their nets. You
-edit these in xschem. The kit's cap_cmim and rppd symbols print their capacitance and resistance as
-unevaluated expressions, because the sizes carry the u suffix, so the values are stated in the
-reason texts where they matter. The ota is still written as a device list with a reason for each
-size (cells/ota.cir), and tools/mksch.py types out its schematic and symbol, so you edit the .cir
-and never the generated ota.sch. Each symbol lists its pins in the order that spice/sh.spice uses,
+Every leaf is drawn as an xschem schematic (cells/NAME.sch and NAME.sym), with the reason for each
+size written beside its device and the estimated wire loads beside their nets. You edit these in
+xschem. The kit's cap_cmim and rppd symbols print their capacitance and resistance as unevaluated
+expressions, because the sizes carry the u suffix, so the values are stated in the reason texts
+where they matter. The ota is drawn with the signal running from left to right (bias mirrors, first
+stage, second stage, DFC block, third stage with Cm1 and the output capacitors, CMFB reference
+replica), and each stage has its a half on the left and its b half on the right. Nets that would
+cross a stage, such as the crossed Cm1 and the cross-coupled gates, are joined by labels.
+doc/ota_schematic.png is rendered from cells/ota.sch by `make schematic-png`, so you run it again
+after every edit of the schematic. Each symbol lists its pins in the order that spice/sh.spice uses,
 because it instantiates the leaves by position. spice/trim_codes.spice holds the trim code that the
 trim bench picks at 27 C for each process, and every corner bench uses the code of its corner's
 process, selected by the corner's skew (-1 slow, 0 typical, 1 fast) whatever the supply.
