@@ -4,10 +4,8 @@ CORNER ?= tt
 CONFIG := signoff/comdaf.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-# leaves drawn in xschem, and those typed out from a .cir
-DRAWN := bias cmfb tgate topswitch sampcaps clkbuf
-TYPED := $(basename $(notdir $(wildcard cells/*.cir)))
-LEAVES := $(DRAWN) $(TYPED)
+# leaves drawn in xschem
+LEAVES := ota bias cmfb tgate topswitch sampcaps clkbuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
 # the drawn cells again without their wire loads, for LVS
 LVS_NETLISTS := $(patsubst %,build/netlist_lvs/%.spice,ota cmfb core)
@@ -23,17 +21,11 @@ else
   CORNERS := $(CORNER)
 endif
 
-.PHONY: all netlist schematics sim corners mismatch trim trimcodes test noise layout kitrules picture extract postsim model datasheet clean
+.PHONY: all netlist schematic-png sim corners mismatch trim trimcodes test noise layout kitrules picture extract postsim model datasheet clean
 
 all: netlist
 
-schematics: $(TYPED:%=cells/%.sch)
-
-# applies only where a cells/NAME.cir exists
-cells/%.sch cells/%.sym: cells/%.cir tools/mksch.py
-	$(PYTHON) tools/mksch.py $<
-
-# type out the typed leaves, then netlist every leaf from its schematic
+# netlist every leaf from its schematic
 netlist: $(NETLISTS) $(LVS_NETLISTS)
 
 # XSCHEM_USER_LIBRARY_PATH lets a schematic such as core.sch find the leaf symbols in cells/
@@ -50,6 +42,16 @@ build/netlist_lvs/%.spice: cells/%.sch cells/%.sym
 
 # core.sch is drawn by hand and holds the OTA and CMFB leaves
 build/netlist/core.spice build/netlist_lvs/core.spice: cells/ota.sch cells/ota.sym cells/cmfb.sch cells/cmfb.sym
+
+# render the OTA schematic for doc/
+# Set PDK to this kit, because the kit's xschemrc hangs under Xvfb when PDK names another one.
+schematic-png:
+	@mkdir -p $(HOME)/.xschem
+	rm -f doc/ota_schematic.png
+	PDK=ihp-sg13g2 xvfb-run -a xschem --rcfile $(XSCHEMRC) -q --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command "xschem zoom_full; xschem print png doc/ota_schematic.png 3200 720; xschem exit closewindow force" \
+	  cells/ota.sch
+	@test -s doc/ota_schematic.png || { echo "xschem wrote no doc/ota_schematic.png"; exit 1; }
 
 sim: netlist
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) settle --corner $$corner --samples 0 || exit 1; done
