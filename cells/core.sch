@@ -21,33 +21,33 @@ C {ipin.sym} 0 440 0 0 {name=p13 lab=p1}
 C {ipin.sym} 0 480 0 0 {name=p14 lab=p1b}
 C {ipin.sym} 0 520 0 0 {name=p15 lab=p2}
 C {ipin.sym} 0 560 0 0 {name=p16 lab=p2b}
-T {OTA (rst and rst_b on p1 and p1b)} 360 60 0 0 0.3 0.3 {}
-C {ota.sym} 500 120 0 0 {name=xota}
-N 360 120 400 120 {lab=vdd}
-C {lab_pin.sym} 360 120 0 0 {name=l1 sig_type=std_logic lab=vdd}
-N 360 140 400 140 {lab=vss}
-C {lab_pin.sym} 360 140 0 0 {name=l2 sig_type=std_logic lab=vss}
-N 360 160 400 160 {lab=inp}
-C {lab_pin.sym} 360 160 0 0 {name=l3 sig_type=std_logic lab=inp}
-N 360 180 400 180 {lab=inn}
-C {lab_pin.sym} 360 180 0 0 {name=l4 sig_type=std_logic lab=inn}
-N 360 200 400 200 {lab=outp}
-C {lab_pin.sym} 360 200 0 0 {name=l5 sig_type=std_logic lab=outp}
-N 360 220 400 220 {lab=outn}
-C {lab_pin.sym} 360 220 0 0 {name=l6 sig_type=std_logic lab=outn}
-N 360 240 400 240 {lab=vcmfb_sink}
-C {lab_pin.sym} 360 240 0 0 {name=l7 sig_type=std_logic lab=vcmfb_sink}
-N 360 260 400 260 {lab=p1}
-C {lab_pin.sym} 360 260 0 0 {name=l8 sig_type=std_logic lab=p1}
-N 360 280 400 280 {lab=p1b}
-C {lab_pin.sym} 360 280 0 0 {name=l9 sig_type=std_logic lab=p1b}
-N 360 300 400 300 {lab=ib_ota1}
-C {lab_pin.sym} 360 300 0 0 {name=l10 sig_type=std_logic lab=ib_ota1}
-N 360 320 400 320 {lab=ib_ota2}
-C {lab_pin.sym} 360 320 0 0 {name=l11 sig_type=std_logic lab=ib_ota2}
-N 360 340 400 340 {lab=ib_cmfb}
-C {lab_pin.sym} 360 340 0 0 {name=l23 sig_type=std_logic lab=ib_cmfb}
-T {the OTA's replica sets the CMFB's sink-gate reference} 360 370 0 0 0.2 0.2 {layer=8}
+T {OTA (rst and rst_b on p1 and p1b)} 360 40 0 0 0.3 0.3 {}
+C {ota.sym} 500 300 0 0 {name=xota}
+N 500 80 500 120 {lab=vdd}
+C {lab_pin.sym} 500 80 3 1 {name=lo1 sig_type=std_logic lab=vdd}
+N 500 480 500 520 {lab=vss}
+C {lab_pin.sym} 500 520 1 1 {name=lo2 sig_type=std_logic lab=vss}
+N 320 190 360 190 {lab=inp}
+C {lab_pin.sym} 320 190 0 0 {name=lo3 sig_type=std_logic lab=inp}
+N 320 220 360 220 {lab=inn}
+C {lab_pin.sym} 320 220 0 0 {name=lo4 sig_type=std_logic lab=inn}
+N 320 270 360 270 {lab=vcmfb_sink}
+C {lab_pin.sym} 320 270 0 0 {name=lo5 sig_type=std_logic lab=vcmfb_sink}
+N 320 300 360 300 {lab=p1}
+C {lab_pin.sym} 320 300 0 0 {name=lo6 sig_type=std_logic lab=p1}
+N 320 330 360 330 {lab=p1b}
+C {lab_pin.sym} 320 330 0 0 {name=lo7 sig_type=std_logic lab=p1b}
+N 320 380 360 380 {lab=ib_ota1}
+C {lab_pin.sym} 320 380 0 0 {name=lo8 sig_type=std_logic lab=ib_ota1}
+N 320 410 360 410 {lab=ib_ota2}
+C {lab_pin.sym} 320 410 0 0 {name=lo9 sig_type=std_logic lab=ib_ota2}
+N 640 200 680 200 {lab=outp}
+C {lab_pin.sym} 680 200 0 1 {name=lo10 sig_type=std_logic lab=outp}
+N 640 230 680 230 {lab=outn}
+C {lab_pin.sym} 680 230 0 1 {name=lo11 sig_type=std_logic lab=outn}
+N 640 380 680 380 {lab=ib_cmfb}
+C {lab_pin.sym} 680 380 0 1 {name=lo12 sig_type=std_logic lab=ib_cmfb}
+T {the OTA's replica sets the CMFB's sink-gate reference} 560 400 0 0 0.2 0.2 {layer=8}
 T {CMFB} 860 250 0 0 0.3 0.3 {}
 C {cmfb.sym} 1000 440 0 0 {name=xcmfb}
 N 1000 260 1000 300 {lab=vdd}
