@@ -45,7 +45,8 @@ let tr_inn = v(xdut.topp)[k]
 let tr_op = v(voutp)[k]
 let tr_on = v(voutn)[k]
 let tr_fb = v(xdut.vcmfb)[k]
-let tr_tail = $tail[k]
+let tail_all = $tail
+let tr_tail = tail_all[k]
 set tranplot = $curplot
 
 * hold the phases and the capacitor voltages
