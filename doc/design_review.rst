@@ -111,11 +111,12 @@ run of this project that covers it. A fix that is not built yet says so.
      - No bench simulates the extracted OTA core, so the rows that the specification holds to
        the extracted core could pass on schematics alone.
      - serious
-     - The core (ota plus cmfb) is to be drawn as one cell with a configuration of kind analog
-       of its own, and settle and loop are to use its extracted netlist and fail without it.
-       Not built yet.
-     - Listed in signoff/pending as ``core_layout`` and ``settling_extracted``; every figure
-       of this project is marked as coming from the schematic.
+     - The core (ota plus cmfb) is drawn as one cell, layout/core.tcl, with a configuration of
+       kind analog of its own (signoff/core.toml: DRC, LVS, extraction and the locked row
+       core_dc_gain). The sample-and-hold still simulates the core's schematic, because the
+       extracted core does not settle inside it yet.
+     - signoff/core.toml in CI. ``settling_extracted`` in signoff/pending gives the extracted
+       figure (0.29% at tt) and its cause.
    * - S2
      - Trim is done at 27 C, so a bench guard at 10% of the nominal bias rejects a correctly
        trimmed part at every hot and cold corner, and choosing a code at each temperature hides

@@ -168,3 +168,22 @@ loop and noise benches at tt. Attempts 1 to 3 were not kept. Attempt 4 is the de
   Every PMOS on the second-stage outputs 1.5 times wider at the same current raised the DC gain at
   ss_hot to 74.7 dB, still short of 75 dB, and ss_cold rose to 0.65% with 196 uV of noise. Wider
   sensors, which lower the first-stage common mode, made ss_cold worse (0.26%).
+- **DC gain at ss_hot.** With the outputs at 0.35 V and 0.85 V and the bias 25% above its 27 C
+  value, the third-stage PMOS of the high output keeps 65 mV above Vdsat at ss_hot, and the gain
+  is 73.4 dB against 75 dB. Three attempts, none kept: sinks 1.5 times wider (73.4 dB, and ss_cold
+  settling rose to 0.058%); every PMOS on the second-stage outputs 1.5 times wider at the same
+  current (74.7 dB, with ss_cold at 0.65% and 196 uV of noise); and those PMOS at 0.3 um, which
+  raised the loop gain at tt by 4 dB in the loop bench but cut the gain margin to 7.7 dB and raised
+  the noise to 210 uV (the gain bench was not run on that copy).
+
+## Layout
+
+- **Input lines beside the outputs.** The first drawing of the redesigned core passed DRC and LVS,
+  but inside the sample-and-hold its extracted netlist settled to 0.29% at tt, against 0.026% on
+  the schematic, with the error of both signs the same size. Its extraction showed 11.9 fF from inn
+  to outp (1.3 fF from inp to outn), 21 fF between the inputs and 15 fF from ib_ota1 to inn. A
+  capacitance from an output to an OTA input stores charge in sampling and gives it back in hold,
+  so against the 1 pF sampling capacitor it is a gain error, and the difference between the sides
+  is a differential one. The loop gain at 1 kHz also fell from 72 dB to 45 dB. The inputs are to be
+  routed short, mirrored and shielded, away from the outputs and the bias lines.
+
