@@ -101,7 +101,11 @@ kitrules:
 picture:
 	klayout -zz -r layout/render.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -rd width=900
 
-noise extract postsim model datasheet:
+# the core's layout extracted by signoff, capacitance only, into build/extracted/core.spice
+extract: netlist layout
+	signoff extract $(CORE_CONFIG) core
+
+noise postsim model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -20,38 +20,74 @@ and a constant-gm bias with a 4-bit rppd trim feeds the OTA. It is meant to sett
   phi1, phi1a, phi2 ──► clkbuf ──► true and complement of every phase
 ```
 
-This is a first cut on transistors. It does its job at the typical corner and is not yet closed
-at every corner. The core (OTA and CMFB) is drawn, and the sample-and-hold benches still run on
-the schematics. What is still open is listed in signoff/pending, which CI prints.
+The design settles within the specification's 0.05% at every corner and over the ten mismatch
+samples on the schematic. The core (OTA and CMFB) is drawn and passes DRC and LVS, but its
+extracted netlist does not settle inside the sample-and-hold yet, so the sample-and-hold benches
+run on the core's schematic. What is still open is listed in signoff/pending, which CI prints.
 
 ## Results
 
-Every figure below is from the schematic (xschem leaves netlisted with estimated wire loads),
-simulated with ngspice 45 by `signoff run signoff/comdaf.toml` on the commit that carries this
-table. None is from an extracted layout, because the sample-and-hold benches still run on the
-schematics. The noise is an estimate from `.noise` in the frozen hold configuration plus the sampled
-kT/C, since ngspice has no periodic noise analysis.
+The schematic column comes from the xschem leaves with their estimated wire loads, the extracted
+column from the core's layout extracted by signoff (capacitance only) inside the otherwise
+schematic sample-and-hold. Each figure was simulated with ngspice 45 by `signoff sim
+signoff/comdaf.toml BENCH --corner CORNER` (or signoff/core.toml for the core's own gain) on the
+circuit of this commit. The extracted figures at tt were run once with signoff/comdaf.toml
+pointing the core at its layout. The noise is an estimate from `.noise` in the frozen hold
+configuration plus the sampled kT/C, since ngspice has no periodic noise analysis.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| settling error, full-scale step, end of hold | at most 0.05% | 0.0033% | no figure at ss_cold; 0.0055% at ss_hot | met at tt, open at ss_cold |
-| settling error with mismatch, 10 samples at tt | at most 0.05% | | 0.229% | open, 2 of 10 samples miss |
-| loop phase margin in hold | at least 50 deg | 63.0 deg | 55.0 deg at ss_cold | met |
-| common-mode loop phase margin | at least 45 deg | 96.8 deg | 82.0 deg at ss_cold | met |
-| OTA DC gain at 0.25 V swing | at least 75 dB | 79.1 dB | 72.4 dB at ss_hot, no figure at ss_cold | open |
-| input-referred noise (kT/C 98.4 uV, OTA 162.2 uV) | at most 200 uV | 189.7 uV | (tt only) | met |
-| supply current | at most 1.6 mA (stretch 1.2 mA) | 0.975 mA | (tt only) | met |
-| output common mode error | at most 30 mV | 0.3 mV | 7.1 mV at ss_hot, no figure at ss_cold | open |
-| transmission-gate resistance | at most 5 kOhm | 476 Ohm | 1319 Ohm at ss_cold | met |
-| bias start-up time | at most 10 us | 1.16 us | 1.51 us at ss_cold | met |
-| bias current after trim | within 5% | -0.03% (code 8) | +1.70% at ff_cold (code 4) | met |
-| bias current at code 8 (printed) | | -0.03% | +21.6% at ff_cold | |
-| bias drift, -40 C to 85 C (printed) | | 47.9% | 49.6% at ss | |
-| bias in the corner benches against its value at temperature (own row) | within 10% | -0.03% | +2.46% at ff_cold | met |
-| model agreement, SFDR, logic, flow | | | | not built yet |
+| Row | Limit | tt, schematic | tt, extracted | Worst corner, schematic | Status |
+|---|---|---|---|---|---|
+| settling error, full-scale step, end of hold | at most 0.05% | 0.0257% | 0.29% | 0.0417% at ss_cold | met on the schematic, open extracted |
+| settling error, 10 mismatch samples at tt | at most 0.05% | | | 0.0271% | met |
+| loop phase margin in hold, worst of a zero, +FS and -FS hold | at least 50 deg | 66.3 deg | 62.7 deg after +FS | 63.9 deg at ss_cold | met |
+| common-mode loop phase margin | at least 45 deg | 102.4 deg | | 99.0 deg at ss_cold | met |
+| OTA DC gain at 0.25 V swing | at least 75 dB | 80.4 dB | 80.4 dB (core bench) | 73.4 dB at ss_hot | open at ss_hot |
+| input-referred noise | at most 200 uV | 190.0 uV | 199.8 uV | (tt only) | met |
+| supply current | at most 1.6 mA (stretch 1.2 mA) | 1.015 mA | 1.018 mA | (tt only) | met |
+| output common mode error | at most 30 mV | 2.7 mV | 5.7 mV | 12.5 mV at ss_cold | met |
+| output common mode over the mismatch samples | at most 30 mV | | | 9.1 mV | met |
+| hold memory, a zero hold after +FS (own row) | at most 0.005% | 0.0000% | 0.0009% | 0.0015% at ss_cold | met |
+| transmission-gate resistance | at most 5 kOhm | 476 Ohm | | 1319 Ohm at ss_cold | met |
+| bias start-up time | at most 10 us | 0.97 us | | 1.51 us at ss_cold | met |
+| bias current after trim | within 5% | -0.03% (code 8) | | +1.70% at ff_cold (code 4) | met |
+| one stable state of the cross-coupled loads (own rows) | | 10.6 kOhm, 0.04 mV | | 1.16 kOhm, 0.06 mV over mismatch | met |
+| model agreement, SFDR, logic, flow | | | | | not built yet |
 
-One settle run at tt (fifteen periods of the whole sample-and-hold) takes 25 s of CPU time on
-this machine, and one loop run, the longest bench, about 65 s.
+The noise at tt on the schematic splits into sampled kT/C 105.8 uV, first stage 95 uV, second
+stage 81 uV, nulling resistors 56 uV, third stage and CMFB 51 uV, DFC block 51 uV and switches
+28 uV. With the extracted core the sampled kT/C rises to 107.1 uV (Cp 385 fF against 350 fF) and
+the total to 199.8 uV, which leaves no margin. doc/ota.md gives the OTA's large-signal budget, and
+doc/failures.md the attempts that led to it.
+
+### Crossings
+
+Each block bench and the settle bench ran once outside CI at crossings of the specification's
+ranges, through a scratch configuration that adds corners to signoff/comdaf.toml (schematic).
+
+| Crossing | settling | DC gain | phase margin | output CM | TG | start-up | bias at temperature |
+|---|---|---|---|---|---|---|---|
+| slow, 1.32 V, -40 C | 0.033% | 79.4 dB | 72.5 deg | 7.4 mV | 465 Ohm | 1.08 us | +10.04% (row at 10%) |
+| fast, 1.08 V, 85 C | 0.023% | 75.1 dB | 61.7 deg | 5.4 mV | 471 Ohm | 0.68 us | -6.0% |
+| typical, 1.08 V, -40 C | 0.0015% | 80.1 dB | 59.7 deg | 12.1 mV | 725 Ohm | 1.17 us | -5.2% |
+| typical, 1.08 V, 85 C | 0.029% | 75.6 dB | 63.9 deg | 6.6 mV | 636 Ohm | 0.87 us | -4.3% |
+| slow transistors, fast passives, 1.08 V, -40 C | 0.021% | 74.2 dB | 62.9 deg | 8.5 mV | 1319 Ohm | 1.22 us | +30.2% |
+| fast transistors, slow passives, 1.32 V, -40 C | 0.074% | 86.2 dB | | 11.2 mV | 275 Ohm | 0.97 us | -21.0% |
+
+The trim table is keyed by the transistors' process alone, so where the passives cross the
+transistors the benches run at a code that the trim would not pick, and the bias is off by 21% to
+30%. With the code that the trim bench picks there (7 and 10), the slow-transistor crossing
+settles to 0.021% with 77.2 dB of gain and the fast-transistor crossing to 0.041%, with the bias
+within 3%. The trim bench itself refuses every crossing, because its table check compares the
+code it picks at that supply and passive corner with the table's code for the process. At the slow
+corner and 1.32 V the bias is 10.04% above its expected value, just past its own 10% row, since
+the constant-gm bias rises with the supply. These are listed here and not kept as rows.
+
+With inputs of 0.1 V, 0.25 V and 0.4 V differential the settle sequence on a scratch copy of the
+design ended 0.009%, 0.013% and 0.020% of full scale off at tt and 0.005%, 0.014% and 0.026% at
+ss_cold.
+
+One settle run at tt (fifteen periods) takes about 40 s of CPU time on the schematic and 150 s with
+the extracted core, and one loop run, the longest bench, about 120 s.
 
 ## Tools
 
@@ -90,20 +126,22 @@ corners, ff runs ff_cold).
 | `make layout` | draws the core with layout/core.tcl in Magic, writes build/layout/cmfb.gds, ota.gds and core.gds, and adds the rppd layers that Magic leaves out (layout/extblock.py) |
 | `make kitrules` | checks LU.b and the wide-metal spacings on build/layout/core.gds with tools/kitrules.py |
 | `make picture` | renders doc/core_layout.png from build/layout/core.gds with KLayout (layout/render.py) |
-| `make noise`, `make extract postsim`, `make model datasheet` | not built yet: each stops with an error |
+| `make extract` | extracts the core's layout into build/extracted/core.spice |
+| `make noise`, `make postsim`, `make model datasheet` | not built yet: each stops with an error |
 
 ## Design
 
 | Cell | Source | Contents |
 |---|---|---|
-| ota | cells/ota.sch | PMOS pair with tail-surplus common-mode sensors, source-coupled NMOS second stage with diode and cross-coupled PMOS loads, PMOS class-A third stage with NMOS sinks on vcmfb, DFC block, crossed 3 pF Cm1 with 470 Ohm nulling resistors, 1 pF Cm2, 3.5 pF output capacitors, sampling-phase reset gates |
+| ota | cells/ota.sch | PMOS pair near weak inversion with common-mode sensors on a diode, source-coupled NMOS second stage with diode and cross-coupled PMOS loads, PMOS class-A third stage with NMOS sinks on vcmfb and a replica for the CMFB reference, DFC block, crossed 3 pF Cm1 with 470 Ohm nulling resistors, 1 pF Cm2, 3.5 pF output capacitors, sampling-phase reset gates |
+| core | cells/core.sch | ota and cmfb, drawn as one cell by layout/core.tcl |
 | cmfb | cells/cmfb.sch | 200 fF sense and 150 fF refresh capacitors, their gates, the sink-gate reference |
 | bias | cells/bias.sch | constant-gm core (K = 4) with start-up, 4-bit rppd trim, test mirror, cascoded current outputs |
 | tgate, topswitch | cells/tgate.sch, cells/topswitch.sch | CMOS transmission gate, NMOS top-plate switch |
 | sampcaps | cells/sampcaps.sch | the two 1 pF cap_cmim |
 | clkbuf | cells/clkbuf.sch | inverter chains for true and complement of each phase |
 | ring | spice/ring.spice | clock buffers, bias, input and flip gates, top-plate switches, sampling capacitors, output reset (hand-written) |
-| sh | spice/sh.spice | the top level, ring with ota and cmfb (hand-written) |
+| sh | spice/sh.spice | the top level, ring with core (hand-written) |
 
 Every leaf is drawn as an xschem schematic (cells/NAME.sch and NAME.sym), with the reason for each
 size written beside its device and the estimated wire loads beside their nets. You edit these in
@@ -122,8 +160,11 @@ tools/trimcodes.py writes the table, and the trim bench fails when the table is 
 
 The second stage is source-coupled, so the crossed Cm1, which is positive feedback for common-mode
 signals, has almost no loop gain around stages 2 and 3 with vcmfb held. The first-stage outputs
-get their common mode from two sensors that take the surplus of the tail current, and the
-second-stage outputs from their diode and cross-coupled loads, which add no differential load.
+get their common mode from two sensors that take the surplus of the tail current into a diode,
+whose Vgs follows the second-stage pair's into the cold and keeps the second-stage tail saturated.
+The second-stage outputs get theirs from their diode and cross-coupled loads, which add no
+differential load. The CMFB's sink-gate reference is fed by a one-finger replica of each
+third-stage PMOS, so the output common mode follows the third-stage current at every corner.
 
 doc/design_review.rst holds the findings of the plan's review and the test that covers each one.
 doc/failures.md keeps each design failure met so far, with its cause and fix.
@@ -208,27 +249,25 @@ vcmfb and vcmfb_sink are two nets in `core`. The level above joins them, so that
 can break the common-mode loop between them.
 
 signoff/core.toml holds the drawn core to the specification's core rows. Its gain bench
-(benches/core_gain.sp) feeds ib_ota1 and ib_ota2 from 10 uA bench sources in place of the bias
-cell, holds the outputs at 0.85 V and 0.35 V (and the reverse) with DC servos made of 1e12 H
+(benches/core_gain.sp) feeds ib_ota1 and ib_ota2 from bench sources in place of the bias cell, at
+the current that the trimmed bias gives at the bench temperature (10 uA at 27 C), holds the outputs at 0.85 V and 0.35 V (and the reverse) with DC servos made of 1e12 H
 inductors, puts the CMFB in its hold state, and prints gain_db at 100 Hz, the worse of the two
 signs. The servo's largest error is a figure with a row of its own. The figures below are from
 the extracted core, by `signoff sim signoff/core.toml gain --corner CORNER`.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain_db | at least 75 dB | 80.4 dB | 76.3 dB | 74.1 dB | 82.8 dB |
-| servo_err_mv | at most 5 mV | 0.17 mV | 0.57 mV | 0.43 mV | 0.22 mV |
+| gain_db | at least 75 dB | 80.4 dB | 73.7 dB | 76.9 dB | 84.6 dB |
 
-The gain at ss_cold is 74.1 dB on the core's schematic as well, so the shortfall there is the
-OTA's own and not the layout's.
+The gain at ss_hot falls short on the schematic as well (73.4 dB in the sample-and-hold's own gain
+bench), so the shortfall is the OTA's own and not the layout's.
 
 LVS compares the layout with the netlists in build/netlist_lvs, which `make netlist` writes
 beside build/netlist with xschem's lvs_ignore variable set. xschem then leaves out every
 instance that carries the attribute `lvs_ignore=open`, and every cwire wire load in a drawn
 cell must carry it, because LVS refuses a wire load as an ideal element. The schematics keep
-their wire loads for the schematic benches. The CMFB's wire loads carry the attribute, and the
-OTA's do not yet, so LVS of the core fails on them. With them marked, 68 devices and 15 ports
-match. LVS merges the four units of Cm1 and of Co and matches each to the schematic's single
+their wire loads for the schematic benches. Both the OTA's and the CMFB's wire loads carry the
+attribute, and 68 devices and 15 ports match. LVS merges the four units of Cm1 and of Co and matches each to the schematic's single
 plate within its 1% tolerance.
 
 ### CMFB
