@@ -22,8 +22,11 @@ run of this project that covers it. A fix that is not built yet says so.
      - DC holders (1e12 H in series with the transient's capacitor voltage) across each Cs and
        each CMFB sense capacitor, phases set to hold by ``alter``, in benches/hold_sources.inc.
      - The loop and noise benches print how far their held operating point lies from the
-       transient (``op_in_mv``, ``op_out_mv``, ``op_tail_pct``), with rows of their own at 1 mV
-       at an input, 5 mV at an output or vcmfb, and 5% in the tail current.
+       transient (``op_in_mv``, ``op_out_mv``, ``op_vs1_mv``), with rows of their own at 1 mV
+       at an input, 5 mV at an output or vcmfb, and 1 mV at the first-stage tail's
+       common-source node. The last stands in for a 5% check of the tail current, which an
+       extracted core can't be probed for; with the inputs within 1 mV it holds the tail within
+       about 4%.
    * - R2
      - The second-stage noise of a DFCFC OTA goes with gm3/(Gd CL), and the plan's first
        estimate reached 250 to 380 uV against 200 uV.

@@ -100,7 +100,7 @@ the extracted core, and one loop run, the longest bench, about 120 s.
 | Python 3 with pytest | the trim and noise code and their tests |
 | xvfb-run (Debian's xvfb) | lets xschem render the OTA schematic without a display |
 
-Only a run of `signoff run signoff/comdaf.toml` that ends with SIGNOFF PASS is signed off.
+Only a run of `signoff run` on each configuration in signoff/ (comdaf.toml and core.toml) that ends with SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Use
@@ -303,9 +303,9 @@ to its wide parts alone, and a wide line's own edge then hides the line beside i
 | Bench | Deck | Figures |
 |---|---|---|
 | settle | benches/settle.sp | err_pct, idd_ma, vocm_err_mv, offset_mv, memory_pct, preroll_diff_pct, preroll_cm_mv, bias_dev_pct, stage differentials, extremes of the inner nodes in hold, lowest top plate, output slopes |
-| loop | benches/loop.sp | pm_deg, gm_db, ugf_mhz, cm_pm_deg (worst of three holds) and each hold's own, kick_decay_pct, op_in_mv, op_out_mv, op_tail_pct |
+| loop | benches/loop.sp | pm_deg, gm_db, ugf_mhz, cm_pm_deg (worst of three holds) and each hold's own, kick_decay_pct, op_in_mv, op_out_mv, op_vs1_mv |
 | gain | benches/gain.sp | gain_db (worst sign), gain at each sign, headroom of the two tails and the third stage at each sign, swing_err_mv |
-| noise | benches/noise.sp, benches/noise_post.py | in_uvrms, ota_uvrms, ktc_uvrms, beta, cp_ff, op_in_mv, op_out_mv, op_tail_pct |
+| noise | benches/noise.sp, benches/noise_post.py | in_uvrms, ota_uvrms, ktc_uvrms, beta, cp_ff, op_in_mv, op_out_mv, op_vs1_mv |
 | tgate | benches/tgate.sp | ron_max_ohm, ron_flip_ohm, enable_err_mv, fixtures_failed |
 | startup | benches/startup.sp | t_us, the worse of a supply ramp and a release from the zero-current state, release_held |
 | trim | benches/trim.py | err_pct, code, untrimmed_pct, drift_pct, every code's current |
