@@ -21,7 +21,7 @@ else
   CORNERS := $(CORNER)
 endif
 
-.PHONY: all netlist schematic-png sim corners mismatch trim trimcodes test noise layout kitrules picture extract postsim model datasheet clean
+.PHONY: all netlist schematic-png sim corners mismatch trim trimcodes test noise layout kitrules picture coupling extract postsim model datasheet clean
 
 all: netlist
 
@@ -100,6 +100,10 @@ kitrules:
 # doc/core_layout.png is written by this target from the GDS of make layout
 picture:
 	klayout -zz -r layout/render.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -rd width=900
+
+# coupling among the inputs, outputs, first-stage outputs and bias lines of the extracted core
+coupling:
+	$(PYTHON) layout/coupling.py build/extracted/core.spice
 
 noise extract postsim model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

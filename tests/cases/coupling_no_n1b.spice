@@ -1,0 +1,5 @@
+* coupling reader test: the core without the net xota_n1b
+.subckt core vdd vss inp inn outp outn ib_ota1 ib_ota2
+X0 xota_n1a inp xota_vs1 xota_vs1 sg13_lv_pmos w=6u l=0.3u
+Cw0 inp inn 2.5e-15
+.ends core
