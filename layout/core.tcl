@@ -432,8 +432,10 @@ set ota_rows {
     {pmos vdd {{M3ra} {M3a*10 M4a*5 M4b*5 M3b*10} {M3rb}}}
 }
 
-# Ports at the east edge
-set ota_ports {inp inn outp outn vcmfb rst rst_b ib_ota1 ib_ota2 ib_cmfb}
+# Ports at the east edge, and the inputs at the top edge
+set ota_ports {outp outn vcmfb rst rst_b ib_ota1 ib_ota2 ib_cmfb}
+set ota_inputs {inp inn}
+set ota_outputs {outp outn}
 
 # ---------------------------------------------------------------------------
 # Routing bookkeeping
@@ -531,12 +533,15 @@ foreach row $ota_rows {
                 if {$type ne $kind} {error "ota: $name is no $kind"}
                 if {$bulk ne $rail} {error "ota: $name has its bulk on $bulk, the row on $rail"}
                 set finger_w [expr {double($w) / $fingers}]
+                set drain_vias [expr {$gate in $ota_inputs ? 0 : 50}]
                 set bound [device sg13_lv_$kind $unit [list w $finger_w l $l nf $per guard 1 \
-                    conn_gates 1 viagate 0 viasrc 50 viadrn 50]]
+                    conn_gates 1 viagate 0 viasrc 50 viadrn $drain_vias]]
+                set unit_finger($unit) $finger_w
                 set unit_nets($unit) [list $drain $gate $source]
                 incr drawn_fingers($name) $per
             }
             set unit_kind($unit) $kind
+            set unit_device($unit) $name
             set unit_size($unit) [list [width $bound] [height $bound]]
             lappend members $unit
         }
@@ -602,7 +607,14 @@ for {set c 0} {$c <= $row_count} {incr c} {
     foreach net $lower {if {$net ni $upper} {lappend order $net}}
     foreach net $lower {if {$net in $upper} {lappend order $net}}
     foreach net $upper {if {$net ni $lower} {lappend order $net}}
-    set channel_order($c) $order
+
+    # Put a vss shield track above each input, which lie lowest in their channels
+    set shielded {}
+    foreach net $order {
+        lappend shielded $net
+        if {$net in $ota_inputs} {lappend shielded vss}
+    }
+    set channel_order($c) $shielded
 }
 
 # ---------------------------------------------------------------------------
@@ -632,7 +644,11 @@ for {set r 0} {$r < $row_count} {incr r} {
     set c [expr {$r + 1}]
     set y [expr {$row_top($r) + $margin}]
     foreach net $channel_order($c) {
-        set track_at($c,$net) $y
+        if {$net eq "vss"} {
+            lappend shield_at($c) $y
+        } else {
+            set track_at($c,$net) $y
+        }
         set y [expr {$y + $track_pitch}]
     }
     set next [expr {$y - $track_pitch + $margin + $rail_depth}]
@@ -747,6 +763,10 @@ foreach pass {stripes gates} {
                         set net [expr {$i % 2 == 0 ? $drain : $source}]
                         if {$net eq $rail} {
                             to_rail $x $middle $r
+                        } elseif {$net eq $drain && $gate in $ota_inputs} {
+                            set y_via [expr {$y0 + ($h - $unit_finger($unit)) / 2.0 + 0.25}]
+                            via via1 $x $y_via
+                            to_track $x [expr {$y_via + 0.15}] $r $net
                         } else {
                             to_track $x $middle $r $net
                         }
@@ -755,11 +775,17 @@ foreach pass {stripes gates} {
                     continue
                 }
 
-                # Pad both poly contacts, via on the upper one
+                # Pad both poly contacts, via on the upper one. Gaps are tried from the west
+                # in the a half and from the east in the b half, so that the halves mirror.
                 set yg [expr {$y0 + $h - 0.37}]
+                set gaps {}
+                for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+                    lappend gaps [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}]
+                }
+                if {$unit_x($unit) + $w / 2.0 > 0.001} {set gaps [lreverse $gaps]}
                 set chosen ""
-                for {set i 0} {$i < [llength $xs] - 1 && $chosen eq ""} {incr i} {
-                    set xg [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}]
+                foreach xg $gaps {
+                    if {$chosen ne ""} break
                     if {[conflict metal2 {*}[track_line $xg [expr {$yg - 0.15}] $above $gate] $gate] eq ""} {
                         set chosen $xg
                     }
@@ -879,33 +905,38 @@ foreach {name record} $ota_capacitors {
     claim metal5 [expr {min($x_inner, $x_outer)}] $y_start [expr {max($x_inner, $x_outer)}] \
         [expr {$y_start + $span}] $bottom
 
-    # Tap in the two channels nearest the centre, so that no Metal5 line runs over a row. The b
-    # half's lines sit 1 um above the a half's where they share a channel.
-    set offset [expr {$half eq "a" ? -0.5 : 0.5}]
+    # Tap in the two channels nearest the centre, so that no Metal5 line runs over a row. Both
+    # halves tap at the same heights.
     set centre [expr {$y_start + $span / 2.0}]
     set candidates {}
     for {set c 1} {$c <= $row_count} {incr c} {
-        set y [expr {($row_top([expr {$c - 1}]) + $row_y($c) - $rail_depth) / 2.0 + $offset}]
+        set y [expr {($row_top([expr {$c - 1}]) + $row_y($c) - $rail_depth) / 2.0}]
+        set inputs 0
+        foreach net $ota_inputs {
+            if {[info exists track_at($c,$net)]} {set inputs 1}
+        }
         for {set j 0} {$j < $units} {incr j} {
             set low [expr {$y_start + $j * ($plate + $unit_gap)}]
             if {$y > $low + 2.0 && $y < $low + $plate - 2.0} {
-                lappend candidates [list [expr {abs($y - $centre)}] $y]
+                lappend candidates [list [expr {abs($y - $centre)}] $y $inputs]
             }
         }
     }
     if {[llength $candidates] < 2} {error "ota: $name spans fewer than two channels"}
 
     # Take the nearest channels whose height keeps clear of the plate net's own tracks, since
-    # the Via4 of a tap must not land on a Via3 of its column
+    # the Via4 of a tap must not land on a Via3 of its column. Only an output's line, which
+    # stops at its side column, may run in a channel of the inputs.
     set taken {}
     foreach plate_side {bottom top} net [list $bottom $top] {
         set chosen ""
         foreach candidate [lsort -real -index 0 $candidates] {
-            set y [lindex $candidate 1]
+            lassign $candidate distance y inputs
             if {$y in $taken || $chosen ne ""} continue
+            if {$inputs && $net ni $ota_outputs} continue
             set clear 1
             foreach key [array names track_at *,$net] {
-                if {abs($track_at($key) - $y) < 0.45} {set clear 0}
+                if {$net ni $ota_outputs && abs($track_at($key) - $y) < 0.45} {set clear 0}
             }
             if {$clear || $net eq "vss"} {set chosen $y}
         }
@@ -931,10 +962,100 @@ foreach key [array names track_at] {
 }
 foreach tap $cap_taps {
     set net [lindex $tap 5]
-    if {$net ni {vss}} {lappend net_taps($net) $tap}
+    if {$net ne "vss" && $net ni $ota_outputs} {lappend net_taps($net) $tap}
 }
 
-foreach net [lsort $nets] {
+# Run inp west and inn east of the centre line up to the top edge, before any other column
+# takes the middle. Each stands over the guard rings one input-pair unit out from the centre,
+# between vss shields over the source stripes, so that no column runs over a drain of the pair.
+foreach unit [array names unit_nets] {
+    if {$unit_kind($unit) ne "res" && [lindex $unit_nets($unit) 1] in $ota_inputs} {
+        set pair_width [lindex $unit_size($unit) 0]
+    }
+}
+set input_low 1e9
+foreach net $ota_inputs {
+    foreach c $net_channels($net) {set input_low [expr {min($input_low, $track_at($c,$net))}]}
+}
+set shield_low [expr {$input_low - $track_pitch}]
+foreach net $ota_inputs sign {-1 1} {
+    set x [expr {$sign * $pair_width}]
+    foreach c $net_channels($net) {
+        foreach p $track_points($c,$net) {
+            if {abs($p - $x) < 0.45} {error "ota: the column of $net lands on its Via2 in channel $c"}
+        }
+        via via3 $x $track_at($c,$net)
+        lappend track_points($c,$net) $x
+    }
+    claim_vline metal4 $x [expr {$input_low - 0.15}] $ota_top $track_width $net
+    set column_x($net) $x
+}
+set shield_xs {}
+foreach step {-1.5 -0.5 0.5 1.5} {
+    set x [expr {$step * $pair_width}]
+    claim_vline metal4 $x $shield_low $ota_top $track_width vss
+    lappend shield_xs $x
+}
+
+# Draw the shield tracks over the length of the input tracks and join them to the shields
+foreach key [array names shield_at] {
+    set xs $shield_xs
+    foreach net $ota_inputs {
+        if {[info exists track_points($key,$net)]} {set xs [concat $xs $track_points($key,$net)]}
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    foreach y $shield_at($key) {
+        claim_hline metal3 $x1 $x2 $y $track_width vss
+        foreach x $shield_xs {via via3 $x $y}
+        set shield_top $y
+    }
+    lappend input_reach [expr {-$x1}] $x2
+}
+
+# Keep every other column off the input channels over the length of their tracks, and out of
+# the shields' band above them
+set reach [tcl::mathfunc::max {*}$input_reach]
+set band [expr {1.5 * $pair_width + 0.15}]
+lappend claims [list metal4 [expr {-$reach}] $shield_low $reach [expr {$shield_top + 0.15}] inputs]
+lappend claims [list metal4 [expr {-$band}] $shield_low $band $ota_top inputs]
+
+# Join the shields to the vss bar with a Metal5 strap across the lowest input channel. It spans
+# both halves alike, so that it loads inp and inn equally.
+set low_channel [lindex [lsort -integer $net_channels([lindex $ota_inputs 0])] 0]
+set shield_y [expr {($row_top([expr {$low_channel - 1}]) + $row_y($low_channel) - $rail_depth) / 2.0}]
+set shield_x [expr {$vss_bar - 0.9}]
+claim_hline metal5 [expr {$shield_x - 0.15}] [expr {0.15 - $shield_x}] $shield_y 0.5 vss
+foreach x $shield_xs {via via4 $x $shield_y}
+stack $shield_x $shield_y 5 1
+
+# Give each output a side column beside each capacitor column that holds its plates, joined to
+# its track in channel 0, so that the crossed Cm1 and the load capacitors reach the far output
+# along the bottom channel and not across the OTA
+foreach tap $cap_taps {
+    lassign $tap name half x_edge y plate net
+    if {$net in $ota_outputs} {lappend side_taps($net,$half) $y}
+}
+foreach key [lsort [array names side_taps]] {
+    lassign [split $key ,] net half
+    if {$half eq "a"} {
+        set x [expr {$vss_bar - $bar_width / 2.0 - 1.2}]
+    } else {
+        set x [expr {$vdd_bar + $bar_width / 2.0 + 1.2}]
+    }
+    set y [tcl::mathfunc::max {*}$side_taps($key)]
+    claim_vline metal4 $x [expr {$track_at(0,$net) - 0.15}] [expr {$y + 0.15}] $track_width $net
+    via via3 $x $track_at(0,$net)
+    lappend track_points(0,$net) $x
+    set side_x($key) $x
+}
+
+# Twin nets of the two halves, west first, take columns mirrored about the centre line
+set twins {n1a n1b n1az n1bz n2a n2b nda ndb outn outp}
+
+# The Via2 positions of a net and the span of its column, as {points y1 y2}
+proc column_span {net} {
+    global net_channels track_points track_at net_taps
     set points {}
     set ys {}
     foreach c $net_channels($net) {
@@ -943,46 +1064,80 @@ foreach net [lsort $nets] {
         }
         lappend ys $track_at($c,$net)
     }
-    set tap_ys {}
     if {[info exists net_taps($net)]} {
-        foreach tap $net_taps($net) {lappend tap_ys [lindex $tap 3]}
+        foreach tap $net_taps($net) {lappend ys [lindex $tap 3]}
     }
-    if {[llength $ys] < 2 && [llength $tap_ys] == 0} continue
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    return [list [lsort -real $points] $y1 $y2]
+}
+
+proc column_free {net x span} {
+    global claims
+    lassign $span points y1 y2
+    foreach p $points {if {abs($p - $x) < 0.45} {return 0}}
+    foreach item $claims {
+        lassign $item l a1 b1 a2 b2 n
+        if {$l eq "metal4" && $n ne $net && $x - 0.15 < $a2 + 0.21 && $a1 < $x + 0.36 &&
+            $y1 < $b2 + 0.21 && $b1 < $y2 + 0.21} {return 0}
+    }
+    return 1
+}
+
+proc column_draw {net x span} {
+    global net_channels track_at track_points column_x track_width
+    lassign $span points y1 y2
+    claim_vline metal4 $x $y1 $y2 $track_width $net
+    foreach c $net_channels($net) {
+        via via3 $x $track_at($c,$net)
+        lappend track_points($c,$net) $x
+    }
+    set column_x($net) $x
+}
+
+foreach net [lsort $nets] {
+    if {$net in $ota_inputs} continue
+    set index [lsearch $twins $net]
+    if {$index >= 0 && $index % 2 == 1} continue
+    if {[llength $net_channels($net)] < 2 && ![info exists net_taps($net)]} continue
+    set span [column_span $net]
+    set points [lindex $span 0]
     if {[llength $points] == 0} {set points [list 0.0]}
-    set points [lsort -real $points]
     set centre [lindex $points [expr {[llength $points] / 2}]]
-    set y1 [expr {[tcl::mathfunc::min {*}$ys {*}$tap_ys] - 0.15}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys {*}$tap_ys] + 0.15}]
+    set twin ""
+    if {$index >= 0} {
+        set twin [lindex $twins [expr {$index + 1}]]
+        set twin_span [column_span $twin]
+        set centre [expr {min($centre, -$track_pitch)}]
+    }
     set found ""
     for {set k 0} {$k < 400 && $found eq ""} {incr k} {
         set step [expr {($k + 1) / 2 * ($k % 2 ? 1 : -1)}]
         set x [expr {round($centre / $track_pitch + $step) * $track_pitch}]
-        set clear 1
-        foreach p $points {if {abs($p - $x) < 0.45} {set clear 0}}
-        foreach item $claims {
-            lassign $item l a1 b1 a2 b2 n
-            if {$l eq "metal4" && $n ne $net && $x - 0.15 < $a2 + 0.21 && $a1 < $x + 0.36 &&
-                $y1 < $b2 + 0.21 && $b1 < $y2 + 0.21} {set clear 0}
-        }
-        if {$clear} {set found $x}
+        if {![column_free $net $x $span]} continue
+        if {$twin ne "" && ($x >= 0 || ![column_free $twin [expr {-$x}] $twin_span])} continue
+        set found $x
     }
     if {$found eq ""} {error "ota: no room for the column of $net"}
-    claim_vline metal4 $found $y1 $y2 $track_width $net
-    foreach y $ys {via via3 $found $y}
-    foreach c $net_channels($net) {lappend track_points($c,$net) $found}
-    set column_x($net) $found
+    column_draw $net $found $span
+    if {$twin ne ""} {column_draw $twin [expr {-$found}] $twin_span}
 }
 
 # Bring each plate to its column on Metal5, the top plate through TopMetal1 and a TopVia1 onto a
 # Metal5 island 0.6 um off the plate. Plates on vss step down to the vss bar or strap instead.
-set vss_drop [expr {$vdd_bar + $bar_width / 2.0 + 1.2}]
+set vss_drop [expr {$vdd_bar + $bar_width / 2.0 + 0.6}]
 foreach tap $cap_taps {
     lassign $tap name half x_edge y plate net
     set sign [expr {$half eq "a" ? 1 : -1}]
+    set channels {}
     if {$net eq "vss"} {
         set x_end [expr {$half eq "a" ? $vss_bar - 0.9 : $vss_drop}]
+    } elseif {$net in $ota_outputs} {
+        set x_end $side_x($net,$half)
+        set channels 0
     } else {
         set x_end $column_x($net)
+        set channels $net_channels($net)
     }
     if {$plate eq "bottom"} {
         claim_hline metal5 [expr {$x_edge - $sign * 0.5}] [expr {$x_end + $sign * 0.15}] $y 0.5 $net
@@ -992,7 +1147,7 @@ foreach tap $cap_taps {
         claim_hline metal5 [expr {$x_edge + $sign * 0.6}] [expr {$x_end + $sign * 0.15}] $y 0.62 $net
     }
     if {$net ne "vss"} {
-        foreach c $net_channels($net) {
+        foreach c $channels {
             if {abs($track_at($c,$net) - $y) < 0.45} {
                 error "ota: the tap of $name lands on a Via3 of its column"
             }
@@ -1035,6 +1190,9 @@ rect metal1 [expr {$vss_bar - $bar_width / 2.0}] [expr {$strap_y - 0.5}] $ota_ea
 # Label the ports
 foreach net $ota_ports {
     pin $net metal3 [expr {$ota_east - 0.1}] $port_y($net)
+}
+foreach net $ota_inputs {
+    pin $net metal4 $column_x($net) [expr {$ota_top - 0.1}]
 }
 pin vss metal1 [expr {$ota_east - 0.2}] $strap_y
 pin vdd metal1 $vdd_bar [expr {$row_top([expr {$row_count - 1}]) - 0.2}]
@@ -1107,8 +1265,11 @@ rect metal1 $vdd_bar [expr {$yd - 0.25}] [expr {$xd + 0.1}] [expr {$yd + 0.25}]
 # Label the ports in their order
 lassign [cmfb_point vdd] xd yd
 set core_ports [list vdd [list metal1 $vdd_bar $yd] vss [list metal1 [expr {$xs - 2.0}] $strap_y]]
-foreach {net ota_net} {inp inp inn inn outp outp outn outn} {
-    lappend core_ports $net [list metal3 [expr {$ota_east - 0.1}] $port_y($ota_net)]
+foreach net $ota_inputs {
+    lappend core_ports $net [list metal4 $column_x($net) [expr {$ota_top - 0.1}]]
+}
+foreach net $ota_outputs {
+    lappend core_ports $net [list metal3 [expr {$ota_east - 0.1}] $port_y($net)]
 }
 lappend core_ports vcmfb [concat metal3 [cmfb_point vcmfb]]
 lappend core_ports vcmfb_sink [list metal3 [expr {$ota_east - 0.1}] $port_y(vcmfb)]

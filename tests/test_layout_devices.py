@@ -177,10 +177,11 @@ def test_every_ota_capacitor_is_within_one_percent():
         assert [top, bottom] == nets, f"{name}: plates"
 
 
-def test_every_ota_port_reaches_the_east_edge():
+def test_every_ota_port_reaches_an_edge():
     ports = netlist("ota")[0]
-    drawn = tcl_value("ota_ports")
+    drawn = tcl_value("ota_ports") + tcl_value("ota_inputs")
     assert sorted(drawn) == sorted(set(ports) - {"vdd", "vss"})
+    assert set(tcl_value("ota_outputs")) <= set(tcl_value("ota_ports"))
 
 
 # CMFB
