@@ -533,6 +533,9 @@ foreach row $ota_rows {
                 if {$type ne $kind} {error "ota: $name is no $kind"}
                 if {$bulk ne $rail} {error "ota: $name has its bulk on $bulk, the row on $rail"}
                 set finger_w [expr {double($w) / $fingers}]
+
+                # The input pair's drains take no Via1 strap. Each leaves from one Via1 at the
+                # lower end of its stripe, which keeps Metal2 away from the input gates.
                 set drain_vias [expr {$gate in $ota_inputs ? 0 : 50}]
                 set bound [device sg13_lv_$kind $unit [list w $finger_w l $l nf $per guard 1 \
                     conn_gates 1 viagate 0 viasrc 50 viadrn $drain_vias]]
@@ -541,7 +544,6 @@ foreach row $ota_rows {
                 incr drawn_fingers($name) $per
             }
             set unit_kind($unit) $kind
-            set unit_device($unit) $name
             set unit_size($unit) [list [width $bound] [height $bound]]
             lappend members $unit
         }

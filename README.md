@@ -90,6 +90,7 @@ corners, ff runs ff_cold).
 | `make layout` | draws the core with layout/core.tcl in Magic, writes build/layout/cmfb.gds, ota.gds and core.gds, and adds the rppd layers that Magic leaves out (layout/extblock.py) |
 | `make kitrules` | checks LU.b and the wide-metal spacings on build/layout/core.gds with tools/kitrules.py |
 | `make picture` | renders doc/core_layout.png from build/layout/core.gds with KLayout (layout/render.py) |
+| `make coupling` | prints the coupling among the core's inputs, outputs, first-stage outputs and bias lines from build/extracted/core.spice (layout/coupling.py) |
 | `make noise`, `make extract postsim`, `make model datasheet` | not built yet: each stops with an error |
 
 ## Design
@@ -172,10 +173,31 @@ The vss rails run to a Metal1 bar on the west side and a strap under the OTA, th
 bar on the east side. The script refuses a routing shape that comes within 0.22 um of a shape of
 another net, and a device whose drawn fingers differ from the schematic.
 
+The wiring of the b half mirrors that of the a half. A gate takes the first free gap between
+its unit's stripes counted from the west in the a half and from the east in the b half, and the
+twin nets n1a and n1b, n1az and n1bz, n2a and n2b, nda and ndb, and outn and outp have columns
+mirrored about the centre line.
+
+The inputs are kept apart from every other net. In each of the two input channels (the channels
+above the two rows of the input pair) inp and inn lie lowest, each with a vss shield track
+above it. inp rises to the top edge of the OTA on a Metal4 column over the guard rings one unit
+west of the centre line, and inn on its mirror image east of it. Each input column runs between
+two vss shield columns, which stand over source stripes of the pair and join the shield tracks,
+and a Metal5 vss strap across the lower input channel ties the shields to the vss bar. No other
+column crosses the input channels within the length of the input tracks or enters the band of
+the shields above them. The drains of the input pair have no Metal2 along their stripes and leave
+from one Via1 at the lower end of each stripe, because Metal2 beside the input gates adds to the
+input-to-n1 coupling.
+
 A capacitor's tap runs in the channel nearest the middle of its column whose height keeps clear
 of every track of the plate's net, because the tap's Via4 must not land on a Via3 of the net's
-column. Magic writes rppd without its EXTBlock (111/0) and without pSD over the resistor, and
-without them the resistor is no device. layout/extblock.py adds both to the GDS.
+column. Both halves tap at the same heights, and no tap that runs toward the centre uses an
+input channel. The top plates of Co and Cm1 are outputs (outp in the a half, outn in the b
+half), and they reach a side column of their own between the capacitor column and the supply
+bar, which joins the output's track in channel 0 under the OTA. The crossed Cm1 thus reaches the
+far output along the bottom of the OTA, never across the input pair. Magic
+writes rppd without its EXTBlock (111/0) and without pSD over the resistor, and without them the
+resistor is no device. layout/extblock.py adds both to the GDS.
 
 Cm1 and Co exceed the 30 um side of a cap_cmim unit, so each is drawn as four units. The units
 come within 0.1% of the schematic's single plate.
@@ -197,7 +219,8 @@ Every port is labelled in the top cell.
 | Port | Layer | Connects |
 |---|---|---|
 | vdd, vss | Metal1 | OTA vdd bar, OTA vss strap, both joined to the CMFB's rails |
-| inp, inn, ib_ota1, ib_ota2 | Metal3 | OTA ports at its east edge |
+| inp, inn | Metal4 | OTA inputs at its top edge, above the input pair |
+| ib_ota1, ib_ota2 | Metal3 | OTA ports at its east edge |
 | outp, outn | Metal3 | OTA outputs, joined to the CMFB's sense inputs |
 | vcmfb | Metal3 | CMFB output (sense-capacitor node) |
 | vcmfb_sink | Metal3 | OTA third-stage sink gates |
@@ -230,6 +253,38 @@ their wire loads for the schematic benches. The CMFB's wire loads carry the attr
 OTA's do not yet, so LVS of the core fails on them. With them marked, 68 devices and 15 ports
 match. LVS merges the four units of Cm1 and of Co and matches each to the schematic's single
 plate within its 1% tolerance.
+
+### Coupling
+
+In a flip-around sample-and-hold a capacitance from an output to an OTA input stores charge in
+sampling and returns it in hold, so 10 fF against the 1 pF sampling capacitor is a 1% gain
+error, and any difference between the two halves becomes a differential error. The inputs are
+routed for that reason as the OTA section describes. `signoff extract signoff/core.toml core`
+writes the extracted core to build/extracted/core.spice, and `make coupling` (layout/coupling.py)
+then prints the coupling between every pair of inp, inn, outp, outn, xota_n1a, xota_n1b, ib_ota1
+and ib_ota2, and the largest difference between a pair and its mirror pair (inp to outn against
+inn to outp, and so on). It stops with an error when the file is missing, a line can't be read
+or one of the nets is absent. The routing aims at the figures below, and the extracted values are
+those of this commit's layout.
+
+| Coupling | Aim | Extracted |
+|---|---|---|
+| inp or inn to outp or outn | below 0.5 fF each | 0.000 fF |
+| inp to inn | below 5 fF | 0.92 fF |
+| inp or inn to ib_ota1 or ib_ota2 | below 1 fF each | 0.10 fF to 0.17 fF |
+| inp to xota_n1a, inn to xota_n1b | below 3 fF each, within 0.5 fF of each other | 2.95 fF, 2.94 fF |
+| inp to xota_n1b, inn to xota_n1a | | 0.19 fF, 0.21 fF |
+| outp or outn to xota_n1a or xota_n1b | | 0.19 fF to 0.21 fF |
+
+Most of the coupling from an input to its own first-stage output lies in the generator's cells
+of the input pair, between the gate fingers and the drain contacts. One unit of two fingers,
+extracted alone, gives 0.26 fF, so the ten units of each side hold 2.6 fF of it. The largest
+difference that `make coupling` reports is 4.9 fF, xota_n1a to ib_ota1 against xota_n1b to
+ib_ota1, because ib_ota1 lies beside n1a in the channel under the bias mirrors.
+
+With this layout extracted, the settle bench at tt (`signoff sim signoff/comdaf.toml settle
+--corner tt --samples 0`) gives an error of 0.039% (err_plus_pct -0.039%, err_minus_pct
+0.030%).
 
 ### CMFB
 
