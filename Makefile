@@ -21,7 +21,7 @@ else
   CORNERS := $(CORNER)
 endif
 
-.PHONY: all netlist schematic-png sim corners mismatch trim trimcodes test noise layout kitrules picture extract postsim model datasheet clean
+.PHONY: all netlist schematic-png sim corners mismatch trim trimcodes test noise layout kitrules picture coupling extract postsim model datasheet clean
 
 all: netlist
 
@@ -104,6 +104,10 @@ picture:
 # the core's layout extracted by signoff, capacitance only, into build/extracted/core.spice
 extract: netlist layout
 	signoff extract $(CORE_CONFIG) core
+
+# coupling among the inputs, outputs, first-stage outputs and bias lines of the extracted core
+coupling:
+	$(PYTHON) layout/coupling.py build/extracted/core.spice
 
 noise postsim model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
