@@ -77,9 +77,9 @@ trim: netlist
 test: netlist
 	@rm -f build/test.failed
 	$(PYTHON) -m pytest -q tests || touch build/test.failed
-	signoff run $(CONFIG) || touch build/test.failed
 	$(MAKE) --no-print-directory layout || touch build/test.failed
 	$(MAKE) --no-print-directory kitrules || touch build/test.failed
+	signoff run $(CONFIG) || touch build/test.failed
 	signoff run $(CORE_CONFIG) || touch build/test.failed
 	@if test -e build/test.failed; then echo "make test: a check failed"; exit 1; fi
 

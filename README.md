@@ -122,7 +122,7 @@ corners, ff runs ff_cold).
 | `make mismatch` | settle bench at tt with the ten mismatch samples |
 | `make trim CORNER=ss` | trim bench at a corner |
 | `make trimcodes` | reruns the trim bench at tt, ss_hot and ff_cold and rewrites spice/trim_codes.spice |
-| `make test` | pytest, `signoff run signoff/comdaf.toml`, `make layout`, `make kitrules` and `signoff run signoff/core.toml`, each run even when one before it fails, and fails if any of them failed |
+| `make test` | pytest, `make layout`, `make kitrules`, `signoff run signoff/comdaf.toml` and `signoff run signoff/core.toml`, each run even when one before it fails, and fails if any of them failed |
 | `make layout` | draws the core with layout/core.tcl in Magic, writes build/layout/cmfb.gds, ota.gds and core.gds, and adds the rppd layers that Magic leaves out (layout/extblock.py) |
 | `make kitrules` | checks LU.b and the wide-metal spacings on build/layout/core.gds with tools/kitrules.py |
 | `make picture` | renders doc/core_layout.png from build/layout/core.gds with KLayout (layout/render.py) |
