@@ -21,43 +21,44 @@ and a constant-gm bias with a 4-bit rppd trim feeds the OTA. It is meant to sett
 ```
 
 The design settles within the specification's 0.05% at every corner and over the ten mismatch
-samples on the schematic. The core (OTA and CMFB) is drawn and passes DRC and LVS, but its
-extracted netlist does not settle inside the sample-and-hold yet, so the sample-and-hold benches
-run on the core's schematic. What is still open is listed in signoff/pending, which CI prints.
+samples on the schematic. The core (OTA and CMFB) is drawn and passes DRC and LVS, and its
+extracted netlist settles within the limit inside the sample-and-hold at tt, ss_hot and ff_cold
+but not at ss_cold, and its noise is 1.4 uV over the limit. The sample-and-hold benches therefore
+run on the core's schematic, and the extracted figures are recorded below. What is still open is
+listed in signoff/pending, which CI prints.
 
 ## Results
 
-The schematic column comes from the xschem leaves with their estimated wire loads, the extracted
-column from the core's layout extracted by signoff (capacitance only) inside the otherwise
-schematic sample-and-hold. Each figure was simulated with ngspice 45 by `signoff sim
-signoff/comdaf.toml BENCH --corner CORNER` (or signoff/core.toml for the core's own gain) on the
-circuit of this commit. The extracted figures at tt were run once with signoff/comdaf.toml
-pointing the core at its layout. The noise is an estimate from `.noise` in the frozen hold
-configuration plus the sampled kT/C, since ngspice has no periodic noise analysis.
+The schematic column comes from the xschem leaves with their estimated wire loads, in the
+clean-clone run of .ci/run on commit c18f480 (`signoff run signoff/comdaf.toml`; the circuit has not
+changed since, only the drawing of the core). The extracted column comes from the same run of a
+variant of this commit whose signoff/comdaf.toml points the core at its layout, so that the core is
+simulated from its extraction (capacitance only) inside the otherwise schematic sample-and-hold.
+The noise is an estimate from `.noise` in the frozen hold configuration plus the sampled kT/C,
+since ngspice has no periodic noise analysis.
 
-| Row | Limit | tt, schematic | tt, extracted | Worst corner, schematic | Status |
-|---|---|---|---|---|---|
-| settling error, full-scale step, end of hold | at most 0.05% | 0.0257% | 0.29% | 0.0417% at ss_cold | met on the schematic, open extracted |
-| settling error, 10 mismatch samples at tt | at most 0.05% | | | 0.0271% | met |
-| loop phase margin in hold, worst of a zero, +FS and -FS hold | at least 50 deg | 66.3 deg | 62.7 deg after +FS | 63.9 deg at ss_cold | met |
-| common-mode loop phase margin | at least 45 deg | 102.4 deg | | 99.0 deg at ss_cold | met |
-| OTA DC gain at 0.25 V swing | at least 75 dB | 80.4 dB | 80.4 dB (core bench) | 73.4 dB at ss_hot | open at ss_hot |
-| input-referred noise | at most 200 uV | 190.0 uV | 199.8 uV | (tt only) | met |
-| supply current | at most 1.6 mA (stretch 1.2 mA) | 1.015 mA | 1.018 mA | (tt only) | met |
-| output common mode error | at most 30 mV | 2.7 mV | 5.7 mV | 12.5 mV at ss_cold | met |
-| output common mode over the mismatch samples | at most 30 mV | | | 9.1 mV | met |
-| hold memory, a zero hold after +FS (own row) | at most 0.005% | 0.0000% | 0.0009% | 0.0015% at ss_cold | met |
-| transmission-gate resistance | at most 5 kOhm | 476 Ohm | | 1319 Ohm at ss_cold | met |
-| bias start-up time | at most 10 us | 0.97 us | | 1.51 us at ss_cold | met |
-| bias current after trim | within 5% | -0.03% (code 8) | | +1.70% at ff_cold (code 4) | met |
-| one stable state of the cross-coupled loads (own rows) | | 10.6 kOhm, 0.04 mV | | 1.16 kOhm, 0.06 mV over mismatch | met |
-| model agreement, SFDR, logic, flow | | | | | not built yet |
+| Row | Limit | tt, schematic | tt, extracted | Worst corner, schematic | Worst corner, extracted | Status |
+|---|---|---|---|---|---|---|
+| settling error, full-scale step, end of hold | at most 0.05% | 0.0257% | 0.0387% | 0.0417% at ss_cold | 1.46% at ss_cold | met on the schematic, open extracted |
+| settling error, 10 mismatch samples at tt | at most 0.05% | | | 0.0287% | 0.0394% | met |
+| loop phase margin in hold, worst of a zero, +FS and -FS hold | at least 50 deg | 66.3 deg | 60.3 deg | 63.9 deg at ss_cold | 58.2 deg at ss_cold | met |
+| common-mode loop phase margin | at least 45 deg | 102.4 deg | | 99.0 deg at ss_cold | 99.3 deg at ss_cold | met |
+| OTA DC gain at 0.25 V swing (schematic row) | at least 75 dB | 80.4 dB | 80.4 dB (core bench) | 73.4 dB at ss_hot | 73.7 dB at ss_hot (core bench) | open at ss_hot |
+| input-referred noise | at most 200 uV | 190.0 uV | 201.4 uV | (tt only) | (tt only) | met on the schematic, open extracted |
+| supply current | at most 1.6 mA (stretch 1.2 mA) | 1.015 mA | 1.018 mA | (tt only) | (tt only) | met |
+| output common mode error | at most 30 mV | 2.7 mV | 5.6 mV | 12.5 mV at ss_cold | 17.2 mV at ss_cold | met |
+| hold memory, a zero hold after +FS (own row) | at most 0.005% | 0.0000% | | 0.0015% at ss_cold | 0.0014% at ss_cold | met |
+| transmission-gate resistance | at most 5 kOhm | 476 Ohm | | 1319 Ohm at ss_cold | | met |
+| bias start-up time | at most 10 us | 0.97 us | | 1.28 us at ss_cold | | met |
+| bias current after trim | within 5% | -0.03% (code 8) | | +1.71% at ff_cold (code 4) | | met |
+| one stable state of the cross-coupled loads (own rows) | positive resistance, paths within 1 mV | 10.6 kOhm, 0.04 mV | | 1.00 kOhm, 0.07 mV over mismatch | | met |
+| model agreement, SFDR, logic, flow | | | | | | not built yet |
 
-The noise at tt on the schematic splits into sampled kT/C 105.8 uV, first stage 95 uV, second
+The noise at tt on the schematic splits into sampled kT/C 105.7 uV, first stage 95 uV, second
 stage 81 uV, nulling resistors 56 uV, third stage and CMFB 51 uV, DFC block 51 uV and switches
-28 uV. With the extracted core the sampled kT/C rises to 107.1 uV (Cp 385 fF against 350 fF) and
-the total to 199.8 uV, which leaves no margin. doc/ota.md gives the OTA's large-signal budget, and
-doc/failures.md the attempts that led to it.
+28 uV. With the extracted core the OTA's share rises from 157.9 uV to 171.9 uV while the sampled
+kT/C stays at 105.0 uV, so the total is 201.4 uV. doc/ota.md gives the OTA's large-signal budget,
+and doc/failures.md the attempts that led to it and the layout's own failures.
 
 ### Crossings
 
@@ -321,9 +322,9 @@ extracted alone, gives 0.26 fF, so the ten units of each side hold 2.6 fF of it.
 difference that `make coupling` reports is 4.9 fF, xota_n1a to ib_ota1 against xota_n1b to
 ib_ota1, because ib_ota1 lies beside n1a in the channel under the bias mirrors.
 
-With this layout extracted, the settle bench at tt (`signoff sim signoff/comdaf.toml settle
---corner tt --samples 0`) gives an error of 0.039% (err_plus_pct -0.039%, err_minus_pct
-0.030%).
+With this layout extracted inside the sample-and-hold (signoff/comdaf.toml with the core's
+layout key, as in the extracted column of the results), the settle bench gives 0.039% at tt,
+where the first drawing gave 0.29%, but 1.46% at ss_cold.
 
 ### CMFB
 

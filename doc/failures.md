@@ -186,4 +186,11 @@ loop and noise benches at tt. Attempts 1 to 3 were not kept. Attempt 4 is the de
   so against the 1 pF sampling capacitor it is a gain error, and the difference between the sides
   is a differential one. The loop gain at 1 kHz also fell from 72 dB to 45 dB. The inputs are to be
   routed short, mirrored and shielded, away from the outputs and the bias lines.
+- **The extracted core at ss_cold and in noise.** With the inputs rerouted between vss shields
+  (every input to output coupling now below 0.001 fF), the extracted core inside the
+  sample-and-hold settles to 0.039% at tt, 0.034% at ss_hot and 0.035% at ff_cold, and over the ten
+  mismatch samples to 0.039% at worst, but to 1.46% at ss_cold. Its noise at tt is 201.4 uV, with
+  the OTA's share 171.9 uV against 157.9 uV on the schematic, because the wiring of the first- and
+  second-stage outputs adds about 180 fF to each. The sample-and-hold rows keep the core's
+  schematic until both are mended.
 

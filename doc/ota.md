@@ -49,10 +49,15 @@ sample, with margin against the specification's 0.05% but not the half of it tha
 
 | Inner node during the holds | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| first-stage outputs, min to max (V) | 0.46 to 0.57 | see below | see below | see below |
-| second-stage outputs (V) | 0.68 to 1.03 | | | |
-| DFC outputs (V) | -0.06 to 0.66 | | | |
-| lowest top plate (V) | 0.086 | | | |
+| first-stage outputs, min to max (V) | 0.46 to 0.57 | 0.48 to 0.61 | 0.56 to 0.70 | 0.46 to 0.55 |
+| second-stage outputs (V) | 0.68 to 1.03 | 0.52 to 0.90 | 0.51 to 1.00 | 0.84 to 1.12 |
+| DFC outputs (V) | -0.06 to 0.66 | -0.08 to 0.76 | -0.09 to 0.65 | -0.04 to 0.58 |
+| lowest top plate (V) | 0.086 | 0.094 | 0.092 | 0.083 |
+
+The inner-node extremes come from the settle bench in the clean-clone run of .ci/run on commit
+c18f480. The supply is 1.2 V at tt, 1.08 V at ss_hot and ss_cold, and 1.32 V at ff_cold, so the
+second-stage outputs come within 0.08 V of the supply at ss_cold and ff_cold, and the DFC outputs
+go below ground at every corner.
 
 ## Headroom
 
@@ -84,7 +89,7 @@ much, so the total stays where it was.
 ## Attempts
 
 Each attempt ran on scratch copies of the OTA at tt, ss_hot, ss_cold and ff_cold with the settle
-sequence, and at tt with the loop and noise benches. doc/failures.md has each one.
+sequence, and at tt with the loop and noise benches. The design failures page has each one.
 
 | Attempt | Change | Settling tt / ss_hot / ss_cold | Noise at tt | Loop at tt |
 |---|---|---|---|---|
