@@ -31,9 +31,12 @@ listed in signoff/pending, which CI prints.
 
 The schematic column comes from the xschem leaves with their estimated wire loads, in the
 clean-clone run of .ci/run on commit c18f480 (`signoff run signoff/comdaf.toml`; the circuit has not
-changed since, only the drawing of the core). The extracted column comes from the same run of a
-variant of this commit whose signoff/comdaf.toml points the core at its layout, so that the core is
-simulated from its extraction (capacitance only) inside the otherwise schematic sample-and-hold.
+changed since, only the drawing of the core). The extracted column comes from a clean-clone
+run of .ci/run on a variant of commit 6b98301 in which signoff/comdaf.toml gives the core its
+layout key and the benches probe the core's inner nets under their extracted names, so that the
+core is simulated from its extraction (capacitance only) inside the otherwise schematic
+sample-and-hold. That variant ends SIGNOFF FAIL on the extracted settling at ss_cold and the
+extracted noise, and is not this commit.
 The noise is an estimate from `.noise` in the frozen hold configuration plus the sampled kT/C,
 since ngspice has no periodic noise analysis.
 
