@@ -138,8 +138,8 @@ Review of the first cut
 The first cut on transistors was reviewed against its netlists, the CI log of a clean clone and
 the settle waveforms at ss_cold, and its benches were run again on copies of the tree. Each case
 below gives the fault found, its severity, the fix and the run or test that covers it. The figures
-are from the schematic, run with ``signoff sim signoff/comdaf.toml BENCH --corner C`` at each of the
-four corners on the commit that carries this table.
+are from the schematic, in the clean-clone run of .ci/run on commit c18f480, whose circuit this
+commit keeps.
 
 .. list-table::
    :header-rows: 1
@@ -169,8 +169,8 @@ four corners on the commit that carries this table.
      - Kept, with a bench that sweeps a differential current into each pair of outputs, up and
        back down.
      - The load bench's rows at every corner and over the ten mismatch samples: the smallest
-       differential resistance stays positive (1.16 kOhm at worst) and the two sweeps meet within
-       0.06 mV.
+       differential resistance stays positive (1.00 kOhm at worst) and the two sweeps meet within
+       0.07 mV.
    * - F3
      - Benches hide figures when their own checks fail, and the gain bench depends on the whole
        sample-and-hold settling.
@@ -208,7 +208,7 @@ four corners on the commit that carries this table.
      - Output common mode under mismatch, worst 18.7 mV.
      - minor
      - The sink-gate reference is fed by a replica of the third stage.
-     - ``output_cm`` over the ten mismatch samples: 1.7 to 9.1 mV.
+     - ``output_cm`` over the ten mismatch samples: 2.3 to 8.4 mV.
    * - F9
      - ``make sim CORNER=tt`` exited 1, because signoff doubted the unit of vocm_err_mv.
      - minor

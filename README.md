@@ -49,7 +49,7 @@ since ngspice has no periodic noise analysis.
 | OTA DC gain at 0.25 V swing (schematic row) | at least 75 dB | 80.4 dB | 80.4 dB (core bench) | 73.4 dB at ss_hot | 73.7 dB at ss_hot (core bench) | open at ss_hot |
 | input-referred noise | at most 200 uV | 190.0 uV | 201.4 uV | (tt only) | (tt only) | met on the schematic, open extracted |
 | supply current | at most 1.6 mA (stretch 1.2 mA) | 1.015 mA | 1.018 mA | (tt only) | (tt only) | met |
-| output common mode error | at most 30 mV | 2.7 mV | 5.6 mV | 12.5 mV at ss_cold | 17.2 mV at ss_cold | met |
+| output common mode error | at most 30 mV | 2.7 mV | 5.6 mV | 12.5 mV at ss_cold, 8.4 mV over mismatch | 17.2 mV at ss_cold | met |
 | hold memory, a zero hold after +FS (own row) | at most 0.005% | 0.0000% | | 0.0015% at ss_cold | 0.0014% at ss_cold | met |
 | transmission-gate resistance | at most 5 kOhm | 476 Ohm | | 1319 Ohm at ss_cold | | met |
 | bias start-up time | at most 10 us | 0.97 us | | 1.28 us at ss_cold | | met |
