@@ -92,7 +92,7 @@ ss_cold.
 
 One settle run at tt (fifteen periods) takes about 40 s of CPU time on the schematic and 150 s with
 the extracted core, and one loop run, the longest bench, about 120 s.
-The whole of .ci/run on a clean clone with an empty HOME took 285 s on 8 cores in its last run,
+The whole of .ci/run on a clean clone with an empty HOME took 285 s on 8 cores in its run on commit e16ee45,
 and about 16 minutes with the core's layout key set, when every sample-and-hold bench simulates
 the extracted core.
 
