@@ -66,7 +66,9 @@ and doc/failures.md the attempts that led to it and the layout's own failures.
 ### Crossings
 
 Each block bench and the settle bench ran once outside CI at crossings of the specification's
-ranges, through a scratch configuration that adds corners to signoff/comdaf.toml (schematic).
+ranges, through a scratch configuration that adds corners to signoff/comdaf.toml (schematic), on
+commit 48da084, whose circuit this commit keeps (its OTA was then still typed out from a device
+list).
 
 | Crossing | settling | DC gain | phase margin | output CM | TG | start-up | bias at temperature |
 |---|---|---|---|---|---|---|---|
