@@ -26,13 +26,19 @@ ccmfb_p1b p1b 0 30f
 xtopp top top p1a 0 topswitch
 xtopn top top p1a 0 topswitch
 
-* hold loads: two flip TGs of three tgates each, CMFB switches
+* hold loads: two flip TGs of six tgates each, CMFB switches
 xflipp1 signal signal p2 p2b vdd_load 0 tgate
 xflipp2 signal signal p2 p2b vdd_load 0 tgate
 xflipp3 signal signal p2 p2b vdd_load 0 tgate
+xflipp4 signal signal p2 p2b vdd_load 0 tgate
+xflipp5 signal signal p2 p2b vdd_load 0 tgate
+xflipp6 signal signal p2 p2b vdd_load 0 tgate
 xflipn1 signal signal p2 p2b vdd_load 0 tgate
 xflipn2 signal signal p2 p2b vdd_load 0 tgate
 xflipn3 signal signal p2 p2b vdd_load 0 tgate
+xflipn4 signal signal p2 p2b vdd_load 0 tgate
+xflipn5 signal signal p2 p2b vdd_load 0 tgate
+xflipn6 signal signal p2 p2b vdd_load 0 tgate
 ccmfb_p2 p2 0 30f
 ccmfb_p2b p2b 0 30f
 

@@ -52,6 +52,30 @@ rhfn voutn xhfn 1e15
 lhfn xhfn hfn 1
 vhfn hfn xdut.vcmfb 0
 
+* DC holders across the push-pull coupling capacitors (second-stage output minus push-pull gate),
+* whose gates float in hold. Bench-only. The nodes are xota.n2a and xota.gpa in the core's
+* schematic, xota_n2a and xota_gpa once it is extracted, and the OTA's own in the leaves'
+* sample-and-hold, so each is tied by a 0 V source from every one of its names to a bench node. A
+* name that the netlist lacks is a node of its own, tied to nothing else.
+vpa_n1 xdut.xcore.xota.n2a pp_n2a 0
+vpa_n2 xdut.xcore.xota_n2a pp_n2a 0
+vpa_n3 xdut.xota.n2a pp_n2a 0
+vpa_g1 xdut.xcore.xota.gpa pp_gpa 0
+vpa_g2 xdut.xcore.xota_gpa pp_gpa 0
+vpa_g3 xdut.xota.gpa pp_gpa 0
+vpb_n1 xdut.xcore.xota.n2b pp_n2b 0
+vpb_n2 xdut.xcore.xota_n2b pp_n2b 0
+vpb_n3 xdut.xota.n2b pp_n2b 0
+vpb_g1 xdut.xcore.xota.gpb pp_gpb 0
+vpb_g2 xdut.xcore.xota_gpb pp_gpb 0
+vpb_g3 xdut.xota.gpb pp_gpb 0
+rhpa pp_n2a xhpa 1e15
+lhpa xhpa hpa 1
+vhpa hpa pp_gpa 0
+rhpb pp_n2b xhpb 1e15
+lhpb xhpb hpb 1
+vhpb hpb pp_gpb 0
+
 * vcmfb is tied only to capacitors until the holders close, so a bench-only switch sets it at
 * t = 0 and opens 1 ns into the transient; the deck keeps it open afterwards
 vfbstart fbstart 0 {hold_vcmfb}

@@ -36,7 +36,7 @@ ikn 0 voutn pulse(0 0 5n 0.1n 0.1n 1n 1)
 .include $ROOT/benches/hold_sources.inc
 
 .control
-save v(vdd) v(voutp) v(voutn) v(xdut.topp) v(xdut.topn) v(xdut.botp) v(xdut.botn) v(xdut.vcmfb) $tail
+save v(vdd) v(voutp) v(voutn) v(xdut.topp) v(xdut.topn) v(xdut.botp) v(xdut.botn) v(xdut.vcmfb) $tail v(pp_n2a) v(pp_gpa) v(pp_n2b) v(pp_gpb)
 tran 0.1n 897.8n
 set tranplot = $curplot
 let tail_v = $tail
@@ -44,6 +44,8 @@ let cs_p = v(xdut.topp) - v(xdut.botp)
 let cs_n = v(xdut.topn) - v(xdut.botn)
 let cc_p = v(voutp) - v(xdut.vcmfb)
 let cc_n = v(voutn) - v(xdut.vcmfb)
+let pp_a = v(pp_n2a) - v(pp_gpa)
+let pp_b = v(pp_n2b) - v(pp_gpb)
 
 * set the phases to their hold levels and keep the start switch open
 let vhigh = v(vdd)[length(time) - 1]
@@ -78,6 +80,9 @@ foreach end_time 697.8n 797.8n 897.8n
   meas tran end_cs_n find cs_n at=$end_time
   meas tran end_cc_p find cc_p at=$end_time
   meas tran end_cc_n find cc_n at=$end_time
+  meas tran end_pp_a find pp_a at=$end_time
+  meas tran end_pp_b find pp_b at=$end_time
+  meas tran end_pp_level find v(pp_n2a) at=$end_time
   meas tran end_inp find v(xdut.topn) at=$end_time
   meas tran end_inn find v(xdut.topp) at=$end_time
   meas tran end_op find v(voutp) at=$end_time
@@ -103,6 +108,15 @@ foreach end_time 697.8n 797.8n 897.8n
   alter rhcp = 1m
   alter rhcn = 1m
   alter rhfp = 1m
+  if end_pp_level < 0.1
+    echo "loop: no push-pull gate under any of its names, its holders stay open"
+  end
+  alter vhpa dc = $&end_pp_a
+  alter vhpb dc = $&end_pp_b
+  alter lhpa = 1e12
+  alter lhpb = 1e12
+  alter rhpa = 1m
+  alter rhpb = 1m
 
   * compare the hold operating point with the transient
   op
@@ -226,6 +240,10 @@ foreach end_time 697.8n 797.8n 897.8n
   alter rhcp = 1k
   alter rhcn = 1k
   alter rhfp = 1k
+  alter lhpa = 1
+  alter lhpb = 1
+  alter rhpa = 1k
+  alter rhpb = 1k
   tran 0.1n 605n
   let vo = (v(voutp) + v(voutn)) / 2
   meas tran base_avg avg vo from=5n to=605n

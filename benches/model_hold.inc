@@ -30,9 +30,15 @@ rvct vcts vcm_top 50
 xflipp1 voutp flipp p2 p2b vdd 0 tgate
 xflipp2 voutp flipp p2 p2b vdd 0 tgate
 xflipp3 voutp flipp p2 p2b vdd 0 tgate
+xflipp4 voutp flipp p2 p2b vdd 0 tgate
+xflipp5 voutp flipp p2 p2b vdd 0 tgate
+xflipp6 voutp flipp p2 p2b vdd 0 tgate
 xflipn1 voutn flipn p2 p2b vdd 0 tgate
 xflipn2 voutn flipn p2 p2b vdd 0 tgate
 xflipn3 voutn flipn p2 p2b vdd 0 tgate
+xflipn4 voutn flipn p2 p2b vdd 0 tgate
+xflipn5 voutn flipn p2 p2b vdd 0 tgate
+xflipn6 voutn flipn p2 p2b vdd 0 tgate
 xcaps inn botp inp botn sampcaps
 xtopp inn vcm_top p1 0 topswitch
 xtopn inp vcm_top p1 0 topswitch

@@ -35,7 +35,7 @@ rtemp tsense 0 1meg
 set sqrnoise
 echo "# noise bench measurements" > noise.dat
 
-save v(vdd) v(voutp) v(voutn) v(xdut.topp) v(xdut.topn) v(xdut.botp) v(xdut.botn) v(xdut.vcmfb) v(tsense) $tail v(tail_sch)
+save v(vdd) v(voutp) v(voutn) v(xdut.topp) v(xdut.topn) v(xdut.botp) v(xdut.botn) v(xdut.vcmfb) v(tsense) $tail v(tail_sch) v(pp_n2a) v(pp_gpa) v(pp_n2b) v(pp_gpb)
 
 * run to the end of the zero hold
 tran 0.1n 697.8n
@@ -46,6 +46,11 @@ let cs_p = v(xdut.topp)[k] - v(xdut.botp)[k]
 let cs_n = v(xdut.topn)[k] - v(xdut.botn)[k]
 let cc_p = v(voutp)[k] - v(xdut.vcmfb)[k]
 let cc_n = v(voutn)[k] - v(xdut.vcmfb)[k]
+let pp_a = v(pp_n2a)[k] - v(pp_gpa)[k]
+let pp_b = v(pp_n2b)[k] - v(pp_gpb)[k]
+if min(v(pp_n2a)[k], v(pp_n2b)[k]) < 0.1
+  echo "noise: no push-pull gate under any of its names, its holders stay open"
+end
 let tr_inp = v(xdut.topn)[k]
 let tr_inn = v(xdut.topp)[k]
 let tr_op = v(voutp)[k]
@@ -72,6 +77,12 @@ alter lhfn = 1e12
 alter rhcp = 1m
 alter rhcn = 1m
 alter rhfp = 1m
+alter vhpa dc = $&pp_a
+alter vhpb dc = $&pp_b
+alter lhpa = 1e12
+alter lhpb = 1e12
+alter rhpa = 1m
+alter rhpb = 1m
 
 * compare the operating point with the transient
 op

@@ -11,20 +11,25 @@ T {Second stage} 2300 -60 0 0 0.3 0.3 {}
 T {Damping-factor control} 3400 -60 0 0 0.3 0.3 {}
 T {Third stage, Cm1 and output capacitors} 4660 -60 0 0 0.3 0.3 {}
 T {CMFB reference replica} 5760 -60 0 0 0.3 0.3 {}
+T {Push-pull sinks} 6700 -60 0 0 0.3 0.3 {}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 1200 0 1 {name=p2 lab=vss}
 C {ipin.sym} 0 300 0 0 {name=p3 lab=inp}
 C {ipin.sym} 0 340 0 0 {name=p4 lab=inn}
-C {opin.sym} 6400 500 0 0 {name=p5 lab=outp}
-C {opin.sym} 6400 560 0 0 {name=p6 lab=outn}
+C {opin.sym} 7400 500 0 0 {name=p5 lab=outp}
+C {opin.sym} 7400 560 0 0 {name=p6 lab=outn}
 C {ipin.sym} 0 400 0 0 {name=p7 lab=vcmfb}
 C {ipin.sym} 0 460 0 0 {name=p8 lab=rst}
 C {ipin.sym} 0 500 0 0 {name=p9 lab=rst_b}
 C {ipin.sym} 0 560 0 0 {name=p10 lab=ib_ota1}
 C {ipin.sym} 0 160 0 0 {name=p11 lab=ib_ota2}
-C {opin.sym} 6400 180 0 0 {name=p12 lab=ib_cmfb}
+C {opin.sym} 7400 180 0 0 {name=p12 lab=ib_cmfb}
 N 0 0 6040 0 {}
 N 0 1200 5490 1200 {}
+N 5490 1200 6740 1200 {}
+N 6740 1200 6750 1200 {}
+N 6750 1200 7150 1200 {}
+N 7150 1200 7160 1200 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 100 0 1 {name=Mbp2 model=sg13_lv_pmos spiceprefix=X w=5u l=0.5u ng=1 m=1}
 T {10 uA in} 100 180 0 0 0.2 0.2 {}
 N 200 70 200 0 {}
@@ -470,13 +475,14 @@ N 5520 100 5560 100 {}
 C {lab_pin.sym} 5560 100 0 1 {name=l53 sig_type=std_logic lab=n2b}
 N 5480 130 5480 500 {}
 N 5480 500 5480 1050 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 1080 0 1 {name=M3sa model=sg13_lv_nmos spiceprefix=X w=12u l=1u ng=4 m=1}
-T {150 uA sink on the CMFB,
-long for output resistance} 5095 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 1080 0 1 {name=M3sa model=sg13_lv_nmos spiceprefix=X w=10.7u l=1u ng=4 m=1}
+T {Static sink on the CMFB, long
+for output resistance, narrowed by
+the push-pull sink's resting share} 5095 945 0 0 0.2 0.2 {}
 N 5080 1110 5080 1200 {}
 N 5080 1080 5070 1080 {}
 N 5070 1080 5070 1200 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5460 1080 0 0 {name=M3sb model=sg13_lv_nmos spiceprefix=X w=12u l=1u ng=4 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5460 1080 0 0 {name=M3sb model=sg13_lv_nmos spiceprefix=X w=10.7u l=1u ng=4 m=1}
 T {Matched sink} 5390 960 0 0 0.2 0.2 {}
 N 5480 1110 5480 1200 {}
 N 5480 1080 5490 1080 {}
@@ -507,7 +513,7 @@ C {lab_pin.sym} 4660 580 0 1 {name=l59 sig_type=std_logic lab=vss}
 N 5480 500 5580 500 {}
 N 5580 500 5730 500 {}
 N 5730 500 5900 500 {}
-N 5900 500 6400 500 {}
+N 5900 500 6200 500 {}
 C {lab_wire.sym} 5540 500 0 0 {name=l60 sig_type=std_logic lab=outp}
 C {sg13g2_pr/cap_cpara.sym} 5580 530 0 0 {name=Cw7 model=cparasitic spiceprefix=X C=30f lvs_ignore=open}
 T {Estimated wire load} 5540 470 0 0 0.2 0.2 {}
@@ -553,4 +559,107 @@ N 6080 100 6120 100 {}
 C {lab_pin.sym} 6120 100 0 1 {name=l66 sig_type=std_logic lab=n2b}
 N 6040 130 6040 180 {}
 N 5800 180 6040 180 {}
-N 6040 180 6400 180 {}
+N 6040 180 7400 180 {}
+C {sg13g2_pr/cap_cmim.sym} 6600 330 0 0 {name=Cpa model=cap_cmim spiceprefix=X w=16u l=16u m=1}
+T {0.4 pF against a few fF of
+gate, so the push-pull gate
+follows n2a almost fully} 6620 220 0 0 0.2 0.2 {}
+N 6600 300 6600 260 {}
+C {lab_pin.sym} 6600 260 0 0 {name=l67 sig_type=std_logic lab=n2a}
+N 6600 360 6600 530 {}
+N 6600 530 6600 740 {}
+N 6600 740 6600 1080 {}
+C {lab_wire.sym} 6600 960 0 0 {name=l68 sig_type=std_logic lab=gpa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6680 600 2 0 {name=Mrppa model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.3u ng=1 m=1}
+N 6700 600 6710 600 {}
+C {lab_pin.sym} 6710 600 0 1 {name=l69 sig_type=std_logic lab=rst_b}
+N 6660 600 6640 600 {}
+C {lab_pin.sym} 6640 600 0 0 {name=l70 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6860 600 0 0 {name=Mrpna model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.3u ng=1 m=1}
+T {Sets the gate to vcmfb in
+sampling, so each hold starts
+at the sinks' own bias} 6620 410 0 0 0.2 0.2 {}
+N 6840 600 6830 600 {}
+C {lab_pin.sym} 6830 600 0 0 {name=l71 sig_type=std_logic lab=rst}
+N 6880 600 6890 600 {}
+C {lab_pin.sym} 6890 600 0 1 {name=l72 sig_type=std_logic lab=vss}
+N 6660 570 6660 530 {}
+N 6880 570 6880 530 {}
+N 6600 530 6660 530 {}
+N 6660 530 6880 530 {}
+N 6660 630 6660 670 {}
+N 6880 630 6880 670 {}
+N 6660 670 6880 670 {}
+N 6880 670 6950 670 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6860 800 0 0 {name=Mlpa model=sg13_lv_nmos spiceprefix=X w=0.5u l=2u ng=1 m=1}
+T {Off at Vgs = 0, its leakage
+gives the gate a DC level in
+hold} 6620 860 0 0 0.2 0.2 {}
+N 6880 770 6880 740 {}
+N 6600 740 6880 740 {}
+N 6840 800 6820 800 {}
+N 6820 800 6820 850 {}
+N 6820 850 6880 850 {}
+N 6880 830 6880 850 {}
+N 6880 850 6950 850 {}
+N 6880 800 6890 800 {}
+C {lab_pin.sym} 6890 800 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6720 1080 0 0 {name=Mpa model=sg13_lv_nmos spiceprefix=X w=1u l=0.43u ng=1 m=1}
+T {Push-pull sink of outn, a trickle
+at rest and several times a static
+sink when n2a rises in a slew} 6600 1110 0 0 0.2 0.2 {}
+N 6600 1080 6700 1080 {}
+N 6740 1050 6740 1000 {}
+C {lab_pin.sym} 6740 1000 0 1 {name=l74 sig_type=std_logic lab=outn}
+N 6740 1110 6740 1200 {}
+N 6740 1080 6750 1080 {}
+N 6750 1080 6750 1200 {}
+N 6950 670 6950 850 {}
+N 6950 850 6950 900 {}
+C {lab_pin.sym} 6950 900 0 0 {name=l75 sig_type=std_logic lab=vcmfb}
+C {sg13g2_pr/cap_cmim.sym} 7300 330 0 1 {name=Cpb model=cap_cmim spiceprefix=X w=16u l=16u m=1}
+T {Matched coupling capacitor} 7120 220 0 0 0.2 0.2 {}
+N 7300 300 7300 260 {}
+C {lab_pin.sym} 7300 260 0 1 {name=l76 sig_type=std_logic lab=n2b}
+N 7300 360 7300 530 {}
+N 7300 530 7300 740 {}
+N 7300 740 7300 1080 {}
+C {lab_wire.sym} 7300 960 0 1 {name=l77 sig_type=std_logic lab=gpb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7220 600 2 1 {name=Mrppb model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.3u ng=1 m=1}
+N 7200 600 7190 600 {}
+C {lab_pin.sym} 7190 600 0 0 {name=l78 sig_type=std_logic lab=rst_b}
+N 7240 600 7260 600 {}
+C {lab_pin.sym} 7260 600 0 1 {name=l79 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7040 600 0 1 {name=Mrpnb model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.3u ng=1 m=1}
+T {Matched reset} 7030 410 0 0 0.2 0.2 {}
+N 7060 600 7070 600 {}
+C {lab_pin.sym} 7070 600 0 1 {name=l80 sig_type=std_logic lab=rst}
+N 7020 600 7010 600 {}
+C {lab_pin.sym} 7010 600 0 0 {name=l81 sig_type=std_logic lab=vss}
+N 7240 570 7240 530 {}
+N 7020 570 7020 530 {}
+N 7300 530 7240 530 {}
+N 7240 530 7020 530 {}
+N 7240 630 7240 670 {}
+N 7020 630 7020 670 {}
+N 7240 670 7020 670 {}
+N 7020 670 6950 670 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7040 800 0 1 {name=Mlpb model=sg13_lv_nmos spiceprefix=X w=0.5u l=2u ng=1 m=1}
+T {Matched leak} 7060 860 0 0 0.2 0.2 {}
+N 7020 770 7020 740 {}
+N 7300 740 7020 740 {}
+N 7060 800 7080 800 {}
+N 7080 800 7080 850 {}
+N 7080 850 7020 850 {}
+N 7020 830 7020 850 {}
+N 7020 850 6950 850 {}
+N 7020 800 7010 800 {}
+C {lab_pin.sym} 7010 800 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7180 1080 0 1 {name=Mpb model=sg13_lv_nmos spiceprefix=X w=1u l=0.43u ng=1 m=1}
+T {Push-pull sink of outp} 7060 1110 0 0 0.2 0.2 {}
+N 7300 1080 7200 1080 {}
+N 7160 1050 7160 1000 {}
+C {lab_pin.sym} 7160 1000 0 0 {name=l83 sig_type=std_logic lab=outp}
+N 7160 1110 7160 1200 {}
+N 7160 1080 7150 1080 {}
+N 7150 1080 7150 1200 {}

@@ -18,7 +18,7 @@ GROUPS = (
     ("nulling resistors", r"^[a-z]\.xdut\.(xcore\.)?xota\.xrz[a-z]*\."),
     ("second stage", r"^[a-z]\.xdut\.(xcore\.)?xota\.x(m2|mt2\.)"),
     ("DFC block", r"^[a-z]\.xdut\.(xcore\.)?xota\.xm4"),
-    ("third stage and CMFB", r"^[a-z]\.xdut\.((xcore\.)?xota\.xm3|(xcore\.)?xcmfb\.)"),
+    ("third stage and CMFB", r"^[a-z]\.xdut\.((xcore\.)?xota\.x(m3|mp[ab]\.|mlp)|(xcore\.)?xcmfb\.)"),
     ("switches", r"^[a-z]\.xdut\.(xring\.(xflip|xinp\.|xinn\.|xtop|xrst\.)|(xcore\.)?xota\.xmr)"),
     ("bias", r"^[a-z]\.xdut\.(xring\.xbias\.|(xcore\.)?xota\.xmb)"),
     ("clock buffers", r"^[a-z]\.xdut\.xring\.xclk\."),

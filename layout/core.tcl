@@ -379,8 +379,16 @@ set ota_devices {
     M3b  {pmos 106 0.2 20 2 outp n2b vdd vdd}
     M3ra {pmos 5.3 0.2 1 1 ib_cmfb n2a vdd vdd}
     M3rb {pmos 5.3 0.2 1 1 ib_cmfb n2b vdd vdd}
-    M3sa {nmos 12 1 4 2 outn vcmfb vss vss}
-    M3sb {nmos 12 1 4 2 outp vcmfb vss vss}
+    M3sa {nmos 10.7 1 4 2 outn vcmfb vss vss}
+    M3sb {nmos 10.7 1 4 2 outp vcmfb vss vss}
+    Mpa  {nmos 1 0.43 1 1 outn gpa vss vss}
+    Mpb  {nmos 1 0.43 1 1 outp gpb vss vss}
+    Mrpna {nmos 0.5 0.3 1 1 gpa rst vcmfb vss}
+    Mrpnb {nmos 0.5 0.3 1 1 gpb rst vcmfb vss}
+    Mrppa {pmos 0.5 0.3 1 1 gpa rst_b vcmfb vdd}
+    Mrppb {pmos 0.5 0.3 1 1 gpb rst_b vcmfb vdd}
+    Mlpa {nmos 0.5 2 1 1 gpa vcmfb vcmfb vss}
+    Mlpb {nmos 0.5 2 1 1 gpb vcmfb vcmfb vss}
     M4a  {pmos 53 0.2 10 2 nda n2a vdd vdd}
     M4b  {pmos 53 0.2 10 2 ndb n2b vdd vdd}
     M4da {nmos 4 0.5 1 1 nda nda vss vss}
@@ -413,6 +421,8 @@ set ota_capacitors {
     Cob  {24.07 2 outn vss}
     Cm1b {22.32 2 outn n1bz}
     Cm2b {25.8 1 ndb n2b}
+    Cpa  {16 1 n2a gpa}
+    Cpb  {16 1 n2b gpb}
 }
 
 # Rows from the bottom up: kind, rail and groups of abutting units. The second-stage pair and
@@ -422,14 +432,14 @@ set ota_capacitors {
 set ota_rows {
     {nmos vss {{Msx*4}}}
     {nmos vss {{Msx*4}}}
-    {nmos vss {{M3sa M3sa} {Mt2*8 Mbn2 Mt2*7} {M3sb M3sb}}}
+    {nmos vss {{Mpa} {M3sa M3sa} {Mt2*8 Mbn2 Mt2*7} {M3sb M3sb} {Mpb}}}
     {nmos vss {{M1sa M1sb} {M2a M2b M2b M2a M2a M2b M2b M2a M2a M2b M2b M2a} {M1sb M1sa}}}
-    {nmos vss {{M4da M4xa} {Mr2n} {Mr1n} {M1la} {Mbn1} {M1lb} {Mr1n} {Mr4n} {M4xb M4db}}}
+    {nmos vss {{Mlpa Mrpna} {M4da M4xa} {Mr2n} {Mr1n} {M1la} {Mbn1} {M1lb} {Mr1n} {Mr4n} {M4xb M4db} {Mrpnb Mlpb}}}
     {res vss {{Rza} {Rzb}}}
     {pmos vs1 {{Mdummy M1a M1b M1b M1a M1a M1b M1b M1a M1a M1b Mdummy}}}
     {pmos vs1 {{Mdummy M1b M1a M1a M1b M1b M1a M1a M1b M1b M1a Mdummy}}}
     {pmos vdd {{Mt1*9 Mbp1 Mt1*9}}}
-    {pmos vdd {{Mr1p*3} {Mbp3 Mbp4 Mbp2 Mbp4 Mbp3} {Mr4p} {Mr1p*3}}}
+    {pmos vdd {{Mrppa} {Mr1p*3} {Mbp3 Mbp4 Mbp2 Mbp4 Mbp3} {Mr4p} {Mr1p*3} {Mrppb}}}
     {pmos vdd {{M2da M2xa M2da M2xa M2da M2xa M2da M2xa M2da M2xa} {Mr2p Mr2p}
                {M2xb M2db M2xb M2db M2xb M2db M2xb M2db M2xb M2db}}}
     {pmos vdd {{M3ra} {M3a*10 M4a*5 M4b*5 M3b*10} {M3rb}}}
@@ -829,7 +839,7 @@ foreach pass {stripes gates} {
                         set chosen $xg
                     }
                 }
-                if {$chosen eq ""} {error "ota: no free gap for the gate of $unit"}
+                if {$chosen eq ""} {error "ota: no free gap for the gate of $unit ($drain $gate $source)"}
                 gate_pad $chosen $yg
                 gate_pad $chosen [expr {$y0 + 0.37}]
                 via via1 $chosen $yg
@@ -897,6 +907,24 @@ rect metal1 [expr {$vdd_bar - $bar_width / 2.0}] [expr {$track_at(0,[lindex $cha
 
 # Stand each half's capacitors in a column outside its supply bar, mirrored. The 1 um gap keeps
 # two channel centres within Cm2a and Cm2b, which tap in two channels.
+# Channel centres that lie 2 um inside a unit of a capacitor stack
+proc channel_centres {y_start units plate} {
+    global row_count row_top row_y rail_depth unit_gap
+    set found {}
+    for {set c 1} {$c <= $row_count} {incr c} {
+        set y [expr {($row_top([expr {$c - 1}]) + $row_y($c) - $rail_depth) / 2.0}]
+        for {set j 0} {$j < $units} {incr j} {
+            set low [expr {$y_start + $j * ($plate + $unit_gap)}]
+            if {$y > $low + 2.0 && $y < $low + $plate - 2.0} {lappend found [list $c $y]}
+        }
+    }
+    return $found
+}
+
+proc channel_spans {y_start units plate} {
+    return [llength [channel_centres $y_start $units $plate]]
+}
+
 set cap_reach 3.0
 set cap_gap 1.0
 set unit_gap 0.6
@@ -918,7 +946,14 @@ foreach {name record} $ota_capacitors {
         set x_outer [expr {$x_inner + $span}]
         set x_start $x_inner
     }
+    # Raise the stack until the plate spans two channels for its taps
     set y_start $y_cap($half)
+    set lift 0.0
+    while {[channel_spans $y_start $units $plate] < 2} {
+        set y_start [expr {$y_start + 0.2}]
+        set lift [expr {$lift + 0.2}]
+        if {$lift > 15.0} {error "ota: $name spans fewer than two channels"}
+    }
     for {set i 0} {$i < $units} {incr i} {
         for {set j 0} {$j < $units} {incr j} {
             set unit X${name}_$i$j
@@ -949,18 +984,13 @@ foreach {name record} $ota_capacitors {
     # halves tap at the same heights.
     set centre [expr {$y_start + $span / 2.0}]
     set candidates {}
-    for {set c 1} {$c <= $row_count} {incr c} {
-        set y [expr {($row_top([expr {$c - 1}]) + $row_y($c) - $rail_depth) / 2.0}]
+    foreach item [channel_centres $y_start $units $plate] {
+        lassign $item c y
         set inputs 0
         foreach net $ota_inputs {
             if {[info exists track_at($c,$net)]} {set inputs 1}
         }
-        for {set j 0} {$j < $units} {incr j} {
-            set low [expr {$y_start + $j * ($plate + $unit_gap)}]
-            if {$y > $low + 2.0 && $y < $low + $plate - 2.0} {
-                lappend candidates [list [expr {abs($y - $centre)}] $y $inputs]
-            }
-        }
+        lappend candidates [list [expr {abs($y - $centre)}] $y $inputs]
     }
     if {[llength $candidates] < 2} {error "ota: $name spans fewer than two channels"}
 

@@ -20,13 +20,19 @@ xtopn topn vcm_top p1a vss topswitch
 * Sampling capacitors
 xcaps topp botp topn botn sampcaps
 
-* Flip gates, hold phase, three gates in parallel on each side
+* Flip gates, hold phase, six gates in parallel on each side
 xflipp1 botp voutp p2 p2b vdd vss tgate
 xflipp2 botp voutp p2 p2b vdd vss tgate
 xflipp3 botp voutp p2 p2b vdd vss tgate
+xflipp4 botp voutp p2 p2b vdd vss tgate
+xflipp5 botp voutp p2 p2b vdd vss tgate
+xflipp6 botp voutp p2 p2b vdd vss tgate
 xflipn1 botn voutn p2 p2b vdd vss tgate
 xflipn2 botn voutn p2 p2b vdd vss tgate
 xflipn3 botn voutn p2 p2b vdd vss tgate
+xflipn4 botn voutn p2 p2b vdd vss tgate
+xflipn5 botn voutn p2 p2b vdd vss tgate
+xflipn6 botn voutn p2 p2b vdd vss tgate
 
 * Output reset gate, sampling phase
 xrst voutp voutn p1 p1b vdd vss tgate

@@ -250,3 +250,49 @@ loop and noise benches at tt. Attempts 1 to 3 were not kept. Attempt 4 is the de
   ss_cold gives 0.136% and 0.202%, and tt 0.045% and 0.019%. None was kept. A DFC block that stays
   clear of ground at full scale, together with the push-pull sink, is the next step.
 
+- **Attempt 4 on the extracted core: push-pull sinks.** Each output gained an NMOS sink whose gate
+  is coupled to the second-stage output that drives the same output's PMOS, so the falling side
+  sinks more while it slews. The variants ran on copies of the extracted netlist of the reworked
+  layout, with the new devices added ideal of wiring, through the settle deck at each corner and
+  the noise deck at tt. The noise deck freezes the hold state by its operating point, so a
+  floating push-pull gate reads there as off, and every noise figure below is from a variant that
+  gives the gate a DC path.
+
+  | Variant | tt | ss_hot | ss_cold | Noise at tt |
+  |---|---|---|---|---|
+  | none (three flip gates) | 0.034% | 0.041% | 0.775% | 198.0 uV |
+  | 5.4 um by 1 um, gate set to vcmfb in sampling, static sinks 6.6 um | 0.029% | 0.042% | 0.042% | 207.3 uV |
+  | the same, gate biased from vbt through 1 MOhm, 5.4 um and 10.8 um | 0.031%, 0.027% | 0.047%, 0.047% | 0.098%, 0.071% | 201.0, 204.8 uV |
+  | 0.8 um by 0.3 um, 4 um coupling, gate set to vcmfb, static sinks 9.4 um | 0.030% | 0.046% | 0.026% | 200.2 uV |
+  | four flip gates, no push-pull sink | 0.032% | 0.039% | | 195.7 uV |
+  | six flip gates, no push-pull sink | | | | 192.0 uV |
+
+  A push-pull sink that rests at the static sinks' density adds its share of gm to the third stage
+  in small signal, and the noise rises with it as with the stronger third stage above. Biased below
+  vcmfb it adds only current in a slew, so the output common mode falls by up to 35 mV and
+  recovers slowly. The kept sink is a short device that carries about a tenth of the sink current
+  at rest, set to vcmfb by a transmission gate in sampling and held at a DC level in hold by the
+  leakage of an NMOS at Vgs = 0, with 16 um of coupling so that the gate follows the second-stage
+  output almost fully. The flip gates carry the hold-phase feedback, and six of them in place of
+  three lower the noise by 6 uV on the extracted core, which pays for the sink.
+- **Sizes of the push-pull sink.** Over a dozen sizes between 0.4 um and 3 um of width, with 4 um
+  to 16 um of coupling and second-stage loads at 0.9 to 1.08 of their diodes, the end-of-hold error
+  at ss_cold ran from 0.004% to 0.135% and at typical transistors, 1.08 V and -40 C from 0.025%
+  to 0.115%, with no trend in either. The error samples a ring that is still decaying at the end of
+  the hold, and each size moves its phase. The waveforms show what is left of the cause: while the
+  output slews, the cross-coupled second-stage load drives the rising second-stage output towards
+  the supply, the DFC input device turns off and its output falls to ground, and when the
+  second-stage output returns, Cm2 pulls the DFC output below ground. DFC cross-coupled loads at
+  0.85 and 0.75 of their diodes made tt and ss_hot worse (0.051% and 0.074% at ss_hot). The kept
+  sizes (1 um by 0.43 um, 16 um of coupling, six flip gates), drawn and extracted, settle in the
+  same scratch decks to 0.018% at ss_cold, 0.033% at tt, 0.046% at ss_hot and 0.023% at ff_cold,
+  with 195.4 uV of noise at tt, and to 0.115% at typical transistors, 1.08 V and -40 C, which the
+  README lists as a crossing that fails. The README gives the sign-off runs of the kept design. A limit on the second-stage swing in a slew, so that the DFC block
+  stays on, is the next step.
+- **DC gain at ss_hot, fourth attempt.** The second-stage cross-coupled loads at 1.05 and 1.08 of
+  their diodes raise the drawn core's gain at ss_hot from 73.7 dB to 76.4 dB and 78.3 dB (core gain
+  bench on copies of the extracted netlist), and the noise at tt by 3.9 uV and 8.3 uV. With the
+  push-pull sink and six flip gates the 1.05 ratio gives 202.6 uV, so it was not kept. Raising every
+  OTA current but the input pair's by 1.15 with Cm1, Cm2 and the output capacitors brings the noise
+  back to 193.5 uV with both changes, at 1.143 mA, but ss_cold rose to 0.084%, and the layout of
+  that scaling was not tried.

@@ -59,6 +59,37 @@ c18f480. The supply is 1.2 V at tt, 1.08 V at ss_hot and ss_cold, and 1.32 V at 
 second-stage outputs come within 0.08 V of the supply at ss_cold and ff_cold, and the DFC outputs
 go below ground at every corner.
 
+## Push-pull sinks
+
+The drawn core carries about 122 fF of wiring on each first-stage output and 178 fF on each
+second-stage output (README, Layout). With it the hold at ss_cold no longer recovered from the slew: the output
+rang to the end of the hold and the extracted core settled to 0.78% there. Each output therefore
+has a push-pull sink beside its static sink (Mpa on outn, Mpb on outp), a 1 um by 0.43 um NMOS
+whose gate is coupled through 0.4 pF (Cpa, Cpb) to the second-stage output that drives the same
+output's PMOS. When a falling output's PMOS is turned off by its rising second-stage output, the
+same step lifts the push-pull gate, and the falling side sinks several times its resting current
+while the slew lasts.
+
+| Device | Size | Role |
+|---|---|---|
+| Mpa, Mpb | 1 um by 0.43 um | push-pull sink, about a tenth of the sink current at rest |
+| Cpa, Cpb | 16 um by 16 um cap_cmim, 0.4 pF | couples the second-stage output onto the push-pull gate, against a few fF of gate |
+| Mrpna, Mrppa and their b halves | 0.5 um by 0.3 um | transmission gate that sets the push-pull gate to vcmfb in sampling |
+| Mlpa, Mlpb | 0.5 um by 2 um, Vgs = 0 | leakage gives the floating gate a DC level in hold, with a time constant of microseconds |
+| M3sa, M3sb | 10.7 um by 1 um (from 12 um) | static sinks, narrowed by the push-pull sinks' resting share |
+
+A push-pull sink is also a second path from the second-stage output to the output, so in small
+signal it adds its share to gm3 and widens the loop's noise bandwidth. At the static sinks' width
+(5.4 um) the noise at tt rose by 9 uV, and a sink biased well below vcmfb lets the output common
+mode fall by up to 35 mV in a slew (doc/failures.md). The short device that rests at a tenth of
+the sink current costs about 3 uV. The flip gates, which carry the hold-phase feedback, are six in
+parallel on each side in place of three, and they lower the noise on the extracted core by about
+6 uV, which pays for the push-pull sinks.
+
+The benches that freeze the hold state by an operating point (loop, noise and smallsignal) hold
+the voltage across each coupling capacitor at its value at the end of the transient, as they do for
+the sampling and CMFB capacitors, since the push-pull gate floats in hold.
+
 ## Headroom
 
 At ss_cold the first-stage pair keeps only 25 mV between its Vsd and its Vdsat, because the sensor
