@@ -576,9 +576,9 @@ C {lab_pin.sym} 6710 600 0 1 {name=l69 sig_type=std_logic lab=rst_b}
 N 6660 600 6640 600 {}
 C {lab_pin.sym} 6640 600 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6860 600 0 0 {name=Mrpna model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.3u ng=1 m=1}
-T {Sets the gate to vcmfb in
-sampling, so each hold starts
-at the sinks' own bias} 6620 410 0 0 0.2 0.2 {}
+T {Sets the gate to the stiff sink-
+gate reference in sampling, so
+each hold starts at the sinks' bias} 6620 410 0 0 0.2 0.2 {}
 N 6840 600 6830 600 {}
 C {lab_pin.sym} 6830 600 0 0 {name=l71 sig_type=std_logic lab=rst}
 N 6880 600 6890 600 {}
@@ -616,7 +616,7 @@ N 6740 1080 6750 1080 {}
 N 6750 1080 6750 1200 {}
 N 6950 670 6950 850 {}
 N 6950 850 6950 900 {}
-C {lab_pin.sym} 6950 900 0 0 {name=l75 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 6950 900 0 0 {name=l75 sig_type=std_logic lab=ib_cmfb}
 C {sg13g2_pr/cap_cmim.sym} 7300 330 0 1 {name=Cpb model=cap_cmim spiceprefix=X w=16u l=16u m=1}
 T {Matched coupling capacitor} 7120 220 0 0 0.2 0.2 {}
 N 7300 300 7300 260 {}

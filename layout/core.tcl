@@ -383,12 +383,12 @@ set ota_devices {
     M3sb {nmos 10.7 1 4 2 outp vcmfb vss vss}
     Mpa  {nmos 1 0.43 1 1 outn gpa vss vss}
     Mpb  {nmos 1 0.43 1 1 outp gpb vss vss}
-    Mrpna {nmos 0.5 0.3 1 1 gpa rst vcmfb vss}
-    Mrpnb {nmos 0.5 0.3 1 1 gpb rst vcmfb vss}
-    Mrppa {pmos 0.5 0.3 1 1 gpa rst_b vcmfb vdd}
-    Mrppb {pmos 0.5 0.3 1 1 gpb rst_b vcmfb vdd}
-    Mlpa {nmos 0.5 2 1 1 gpa vcmfb vcmfb vss}
-    Mlpb {nmos 0.5 2 1 1 gpb vcmfb vcmfb vss}
+    Mrpna {nmos 0.5 0.3 1 1 gpa rst ib_cmfb vss}
+    Mrpnb {nmos 0.5 0.3 1 1 gpb rst ib_cmfb vss}
+    Mrppa {pmos 0.5 0.3 1 1 gpa rst_b ib_cmfb vdd}
+    Mrppb {pmos 0.5 0.3 1 1 gpb rst_b ib_cmfb vdd}
+    Mlpa {nmos 0.5 2 1 1 gpa ib_cmfb ib_cmfb vss}
+    Mlpb {nmos 0.5 2 1 1 gpb ib_cmfb ib_cmfb vss}
     M4a  {pmos 53 0.2 10 2 nda n2a vdd vdd}
     M4b  {pmos 53 0.2 10 2 ndb n2b vdd vdd}
     M4da {nmos 4 0.5 1 1 nda nda vss vss}

@@ -14,7 +14,7 @@ and a constant-gm bias with a 4-bit rppd trim feeds the OTA. It is meant to sett
                 │ bottom      top │
                 │                 └─────────────► inn ┐
                 └───o/o──── voutp ◄───────────────── │ OTA │ ──► voutp, voutn (1 pF loads)
-                   phi2 TG (3 in parallel)    inp ──► │     │ ◄── vcmfb ◄── SC CMFB ◄── vcm (0.6 V)
+                   phi2 TG (6 in parallel)    inp ──► │     │ ◄── vcmfb ◄── SC CMFB ◄── vcm (0.6 V)
   vinn, its Cs, inp and voutn mirror this side.
   bias (constant-gm, trim0..3, itest) ──► ib_ota1, ib_ota2 (the OTA feeds the CMFB's ib_cmfb)
   phi1, phi1a, phi2 ──► clkbuf ──► true and complement of every phase
@@ -193,7 +193,7 @@ and then run `make datasheet`. The plots come from runs that `make datasheet` ma
 
 | Cell | Source | Contents |
 |---|---|---|
-| ota | cells/ota.sch | PMOS pair near weak inversion with common-mode sensors on a diode, source-coupled NMOS second stage with diode and cross-coupled PMOS loads, PMOS class-A third stage with NMOS sinks on vcmfb and a replica for the CMFB reference, DFC block, crossed 3 pF Cm1 with 470 Ohm nulling resistors, 1 pF Cm2, 3.5 pF output capacitors, sampling-phase reset gates |
+| ota | cells/ota.sch | PMOS pair near weak inversion with common-mode sensors on a diode, source-coupled NMOS second stage with diode and cross-coupled PMOS loads, PMOS third stage with NMOS sinks on vcmfb, push-pull sinks coupled from the second stage and a replica for the CMFB reference, DFC block, crossed 3 pF Cm1 with 470 Ohm nulling resistors, 1 pF Cm2, 3.5 pF output capacitors, sampling-phase reset gates |
 | core | cells/core.sch | ota and cmfb, drawn as one cell by layout/core.tcl |
 | cmfb | cells/cmfb.sch | 200 fF sense and 150 fF refresh capacitors, their gates, the sink-gate reference |
 | bias | cells/bias.sch | constant-gm core (K = 4) with start-up, 4-bit rppd trim, test mirror, cascoded current outputs |
@@ -225,6 +225,10 @@ whose Vgs follows the second-stage pair's into the cold and keeps the second-sta
 The second-stage outputs get theirs from their diode and cross-coupled loads, which add no
 differential load. The CMFB's sink-gate reference is fed by a one-finger replica of each
 third-stage PMOS, so the output common mode follows the third-stage current at every corner.
+Beside each static sink a small push-pull sink has its gate coupled through 0.4 pF to the
+second-stage output that drives the same output's PMOS, and set to vcmfb in sampling, so a falling
+output sinks more while it slews (136 uA against 77 uA from its static sink at ss_cold, doc/ota.md,
+Push-pull sinks).
 
 doc/design_review.rst holds the findings of the plan's review and the test that covers each one.
 doc/failures.md keeps each design failure met so far, with its cause and fix.
@@ -262,7 +266,11 @@ CMFB-reference replica. The a half stands west of the centre line and the b half
 | M2da, M2xa and their b twins | diode and cross-coupled units alternating within each half |
 | M3ra, M3rb | one unit at each end of the third-stage row, M3ra beside M3a and M3rb beside M3b |
 | M1la, Mbn1, M1lb; M4 loads | reference between the two loads; diode and cross-coupled loads side by side |
+| Mpa, Mpb | one unit each at the ends of the sink row, outside the static sinks |
+| Mlpa, Mrpna and twins | leak and reset NMOS at the ends of the row of the first-stage and DFC loads |
+| Mrppa, Mrppb | one unit each at the ends of the bias-mirror row |
 | Cm1a, Coa and twins | 2 by 2 arrays of cap_cmim units in a column on the outer side of each half |
+| Cm2a, Cpa and twins | single cap_cmim units in the same column, each raised until it spans two channels for its taps |
 
 Drains and sources leave each unit downwards on Metal2 to a Metal3 track in the channel below
 the row, and gates leave upwards to a track in the channel above. A source on the row's

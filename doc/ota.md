@@ -67,12 +67,14 @@ rang to the end of the hold and the extracted core settled to 0.78% there. Each 
 has a push-pull sink beside its static sink (Mpa on outn, Mpb on outp), a 1 um by 0.43 um NMOS
 whose gate is coupled through 0.4 pF (Cpa, Cpb) to the second-stage output that drives the same
 output's PMOS. When a falling output's PMOS is turned off by its rising second-stage output, the
-same step lifts the push-pull gate, and the falling side sinks several times its resting current
-while the slew lasts.
+same step lifts the push-pull gate. In the +FS hold of a scratch copy of the settle deck on the
+extracted core the push-pull sink of the falling output rose from 8 uA at rest to 59 uA at ss_cold
+(18 uA to 55 uA at tt), so that side sank 136 uA where its static sink gave 77 uA, against the
+demand of about 131 uA in the slew budget above.
 
 | Device | Size | Role |
 |---|---|---|
-| Mpa, Mpb | 1 um by 0.43 um | push-pull sink, about a tenth of the sink current at rest |
+| Mpa, Mpb | 1 um by 0.43 um | push-pull sink, a tenth to an eighth of the sink current at rest |
 | Cpa, Cpb | 16 um by 16 um cap_cmim, 0.4 pF | couples the second-stage output onto the push-pull gate, against a few fF of gate |
 | Mrpna, Mrppa and their b halves | 0.5 um by 0.3 um | transmission gate that sets the push-pull gate to vcmfb in sampling |
 | Mlpa, Mlpb | 0.5 um by 2 um, Vgs = 0 | leakage gives the floating gate a DC level in hold, with a time constant of microseconds |
