@@ -64,6 +64,7 @@ set found_cm = 0
 set op_in = 0
 set op_out = 0
 set op_vs1 = 0
+set pp_found = 1
 set pm_worst = 360
 set gm_worst = 1000
 set ugf_low = 1e12
@@ -82,7 +83,10 @@ foreach end_time 697.8n 797.8n 897.8n
   meas tran end_cc_n find cc_n at=$end_time
   meas tran end_pp_a find pp_a at=$end_time
   meas tran end_pp_b find pp_b at=$end_time
-  meas tran end_pp_level find v(pp_n2a) at=$end_time
+  meas tran end_pp_n2a find v(pp_n2a) at=$end_time
+  meas tran end_pp_gpa find v(pp_gpa) at=$end_time
+  meas tran end_pp_n2b find v(pp_n2b) at=$end_time
+  meas tran end_pp_gpb find v(pp_gpb) at=$end_time
   meas tran end_inp find v(xdut.topn) at=$end_time
   meas tran end_inn find v(xdut.topp) at=$end_time
   meas tran end_op find v(voutp) at=$end_time
@@ -108,15 +112,18 @@ foreach end_time 697.8n 797.8n 897.8n
   alter rhcp = 1m
   alter rhcn = 1m
   alter rhfp = 1m
-  if end_pp_level < 0.1
-    echo "loop: no push-pull gate under any of its names, its holders stay open"
+  let pp_low = min(min(end_pp_n2a, end_pp_gpa), min(end_pp_n2b, end_pp_gpb))
+  if pp_low < 0.1
+    set pp_found = 0
+    echo "loop: no push-pull gate under any of its names after the $hold hold, no operating-point figures"
+  else
+    alter vhpa dc = $&end_pp_a
+    alter vhpb dc = $&end_pp_b
+    alter lhpa = 1e12
+    alter lhpb = 1e12
+    alter rhpa = 1m
+    alter rhpb = 1m
   end
-  alter vhpa dc = $&end_pp_a
-  alter vhpb dc = $&end_pp_b
-  alter lhpa = 1e12
-  alter lhpb = 1e12
-  alter rhpa = 1m
-  alter rhpb = 1m
 
   * compare the hold operating point with the transient
   op
@@ -271,9 +278,11 @@ foreach end_time 697.8n 797.8n 897.8n
 end
 
 * figures, worst of the three holds
-echo "op_in_mv = $op_in"
-echo "op_out_mv = $op_out"
-echo "op_vs1_mv = $op_vs1"
+if $pp_found > 0
+  echo "op_in_mv = $op_in"
+  echo "op_out_mv = $op_out"
+  echo "op_vs1_mv = $op_vs1"
+end
 echo "kick_decay_pct = $decay_worst"
 if $found_ugf eq 3
   echo "pm_deg = $pm_worst"

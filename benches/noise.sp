@@ -48,8 +48,11 @@ let cc_p = v(voutp)[k] - v(xdut.vcmfb)[k]
 let cc_n = v(voutn)[k] - v(xdut.vcmfb)[k]
 let pp_a = v(pp_n2a)[k] - v(pp_gpa)[k]
 let pp_b = v(pp_n2b)[k] - v(pp_gpb)[k]
-if min(v(pp_n2a)[k], v(pp_n2b)[k]) < 0.1
-  echo "noise: no push-pull gate under any of its names, its holders stay open"
+let pp_low = min(min(v(pp_n2a)[k], v(pp_gpa)[k]), min(v(pp_n2b)[k], v(pp_gpb)[k]))
+set pp_found = 1
+if pp_low < 0.1
+  set pp_found = 0
+  echo "noise: no push-pull gate under any of its names, no operating-point figures"
 end
 let tr_inp = v(xdut.topn)[k]
 let tr_inn = v(xdut.topp)[k]
@@ -77,12 +80,14 @@ alter lhfn = 1e12
 alter rhcp = 1m
 alter rhcn = 1m
 alter rhfp = 1m
-alter vhpa dc = $&pp_a
-alter vhpb dc = $&pp_b
-alter lhpa = 1e12
-alter lhpb = 1e12
-alter rhpa = 1m
-alter rhpb = 1m
+if $pp_found > 0
+  alter vhpa dc = $&pp_a
+  alter vhpb dc = $&pp_b
+  alter lhpa = 1e12
+  alter lhpb = 1e12
+  alter rhpa = 1m
+  alter rhpb = 1m
+end
 
 * compare the operating point with the transient
 op
@@ -104,14 +109,16 @@ echo "op:        inp $&op_inp inn $&op_inn outp $&op_op outn $&op_on vcmfb $&op_
 let dev_in = 1000 * max(abs(op_inp - tr_inp), abs(op_inn - tr_inn))
 let dev_out = 1000 * max(max(abs(op_op - tr_op), abs(op_on - tr_on)), abs(op_fb - tr_fb))
 let dev_vs1 = 1000 * abs(op_tail - tr_tail)
-echo "op_in_mv = $&dev_in"
-echo "op_out_mv = $&dev_out"
 let probe_sch = abs(v(tail_sch))
 let probe_ext = abs(v(tail_probe) - v(tail_sch))
-if min(probe_sch, probe_ext) < 1e-6 and max(probe_sch, probe_ext) > 0.1
-  echo "op_vs1_mv = $&dev_vs1"
-else
-  echo "noise: the tail probes read $&probe_sch V and $&probe_ext V, not one node of the core, no op_vs1_mv"
+if $pp_found > 0
+  echo "op_in_mv = $&dev_in"
+  echo "op_out_mv = $&dev_out"
+  if min(probe_sch, probe_ext) < 1e-6 and max(probe_sch, probe_ext) > 0.1
+    echo "op_vs1_mv = $&dev_vs1"
+  else
+    echo "noise: the tail probes read $&probe_sch V and $&probe_ext V, not one node of the core, no op_vs1_mv"
+  end
 end
 
 * read the sampling capacitors at this corner and temperature

@@ -593,8 +593,8 @@ N 6660 670 6880 670 {}
 N 6880 670 6950 670 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6860 800 0 0 {name=Mlpa model=sg13_lv_nmos spiceprefix=X w=0.5u l=2u ng=1 m=1}
 T {Off at Vgs = 0, its leakage
-gives the gate a DC level in
-hold} 6620 860 0 0 0.2 0.2 {}
+holds the gate near ib_cmfb
+while the clocks stop} 6620 860 0 0 0.2 0.2 {}
 N 6880 770 6880 740 {}
 N 6600 740 6880 740 {}
 N 6840 800 6820 800 {}

@@ -226,9 +226,9 @@ The second-stage outputs get theirs from their diode and cross-coupled loads, wh
 differential load. The CMFB's sink-gate reference is fed by a one-finger replica of each
 third-stage PMOS, so the output common mode follows the third-stage current at every corner.
 Beside each static sink a small push-pull sink has its gate coupled through 0.4 pF to the
-second-stage output that drives the same output's PMOS, and set to vcmfb in sampling, so a falling
-output sinks more while it slews (136 uA against 77 uA from its static sink at ss_cold, doc/ota.md,
-Push-pull sinks).
+second-stage output that drives the same output's PMOS, and set to the sinks' reference ib_cmfb in
+sampling, so a falling output sinks more while it slews (up to 135 uA against 76 uA from its static
+sink at ss_cold, doc/ota.md, Push-pull sinks).
 
 doc/design_review.rst holds the findings of the plan's review and the test that covers each one.
 doc/failures.md keeps each design failure met so far, with its cause and fix.

@@ -296,3 +296,9 @@ loop and noise benches at tt. Attempts 1 to 3 were not kept. Attempt 4 is the de
   OTA current but the input pair's by 1.15 with Cm1, Cm2 and the output capacitors brings the noise
   back to 193.5 uV with both changes, at 1.143 mA, but ss_cold rose to 0.084%, and the layout of
   that scaling was not tried.
+- **Push-pull gates set to vcmfb.** The first drawn version set the push-pull gates to vcmfb in
+  sampling. The 0.8 pF of the two gates then shared its charge with the CMFB's output at the start
+  of every sampling phase, and at ss_hot the output common mode moved by 2.1 mV between two
+  zero-input holds of the settle bench's pre-roll, against the 1 mV of its row. Set to ib_cmfb, the
+  sinks' diode-connected reference, the move is 0.84 mV at ss_hot and 0.28 mV at tt and ss_cold
+  (scratch settle deck on the extracted core).

@@ -69,15 +69,15 @@ whose gate is coupled through 0.4 pF (Cpa, Cpb) to the second-stage output that 
 output's PMOS. When a falling output's PMOS is turned off by its rising second-stage output, the
 same step lifts the push-pull gate. In the +FS hold of a scratch copy of the settle deck on the
 extracted core the push-pull sink of the falling output rose from 8 uA at rest to 59 uA at ss_cold
-(18 uA to 55 uA at tt), so that side sank 136 uA where its static sink gave 77 uA, against the
-demand of about 131 uA in the slew budget above.
+(18 uA to 54 uA at tt), so that side sank up to 135 uA where its static sink gave 76 uA, against
+the demand of about 131 uA in the slew budget above.
 
 | Device | Size | Role |
 |---|---|---|
 | Mpa, Mpb | 1 um by 0.43 um | push-pull sink, a tenth to an eighth of the sink current at rest |
 | Cpa, Cpb | 16 um by 16 um cap_cmim, 0.4 pF | couples the second-stage output onto the push-pull gate, against a few fF of gate |
-| Mrpna, Mrppa and their b halves | 0.5 um by 0.3 um | transmission gate that sets the push-pull gate to vcmfb in sampling |
-| Mlpa, Mlpb | 0.5 um by 2 um, Vgs = 0 | leakage gives the floating gate a DC level in hold, with a time constant of microseconds |
+| Mrpna, Mrppa and their b halves | 0.5 um by 0.3 um | transmission gate that sets the push-pull gate to the sink-gate reference ib_cmfb in sampling |
+| Mlpa, Mlpb | 0.5 um by 2 um, gate and source on ib_cmfb | leakage at Vgs = 0 keeps the gate near ib_cmfb while the clocks stop; on 0.4 pF its time constant is about 1 s at ss_cold, 1 ms at ss_hot and 60 us with fast transistors at 85 C, so within a hold the gate's level is the reset gate's |
 | M3sa, M3sb | 10.7 um by 1 um (from 12 um) | static sinks, narrowed by the push-pull sinks' resting share |
 
 A push-pull sink is also a second path from the second-stage output to the output, so in small
@@ -87,6 +87,11 @@ mode fall by up to 35 mV in a slew (doc/failures.md). The short device that rest
 the sink current costs about 3 uV. The flip gates, which carry the hold-phase feedback, are six in
 parallel on each side in place of three, and they lower the noise on the extracted core by about
 6 uV, which pays for the push-pull sinks.
+
+The gates are set to ib_cmfb, the diode-connected reference of the sinks, and not to vcmfb. Set
+to vcmfb, the 0.8 pF of the two gates shared their charge with the CMFB's output at the start of
+every sampling phase, and at ss_hot the output common mode still moved by 2.1 mV between two
+zero-input holds of the settle bench's pre-roll, against 1 mV (0.84 mV with ib_cmfb).
 
 The benches that freeze the hold state by an operating point (loop, noise and smallsignal) hold
 the voltage across each coupling capacitor at its value at the end of the transient, as they do for
