@@ -63,6 +63,13 @@ meas tran vd_zero1 find vd at=1097.8n
 meas tran vd_zero2 find vd at=1197.8n
 meas tran vd_minus find vd at=1297.8n
 meas tran vd_plus find vd at=1397.8n
+
+* differential output over the last 1 ns of each full-scale hold, as if the hold ended up to 1 ns
+* early (a clock duty cycle off by 1%)
+meas tran vd_minus_lo min vd from=1296.8n to=1297.8n
+meas tran vd_minus_hi max vd from=1296.8n to=1297.8n
+meas tran vd_plus_lo min vd from=1396.8n to=1397.8n
+meas tran vd_plus_hi max vd from=1396.8n to=1397.8n
 meas tran vd_after find vd at=1497.8n
 meas tran vi_zero1 find vi at=1046.9n
 meas tran vi_zero2 find vi at=1146.9n
@@ -115,6 +122,9 @@ let eminus = (vd_minus - vi_minus) - offset
 let err = 100 * max(abs(eplus), abs(eminus))
 let err_plus = 100 * eplus
 let err_minus = 100 * eminus
+let window_plus = max(abs(vd_plus_lo - vi_plus - offset), abs(vd_plus_hi - vi_plus - offset))
+let window_minus = max(abs(vd_minus_lo - vi_minus - offset), abs(vd_minus_hi - vi_minus - offset))
+let err_window = 100 * max(window_plus, window_minus)
 
 * zero hold after +FS, and the pre-roll: two zero holds in a row
 let memory = 100 * abs((vd_after - vi_after) - offset)
@@ -140,6 +150,7 @@ let n2mv = 1000 * n2diff
 echo "err_pct = $&err"
 echo "err_plus_pct = $&err_plus"
 echo "err_minus_pct = $&err_minus"
+echo "err_window_pct = $&err_window"
 echo "memory_pct = $&memory"
 echo "preroll_diff_pct = $&preroll_diff"
 echo "preroll_cm_mv = $&preroll_cm"

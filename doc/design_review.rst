@@ -239,3 +239,57 @@ commit keeps.
      - minor
      - benches/phases.inc gives every phase pair 2 ns between 50% points.
      - The clock buffer bench prints ``source_gap_ns``.
+
+Review of the push-pull sinks
+-----------------------------
+
+The push-pull sinks, the six flip gates and the benches' holders for the floating push-pull gates
+were reviewed from their netlists and the kit's models, with one settle run and one clock buffer
+run at ss_cold on a copy of the tree, in the version that set the push-pull gates to vcmfb in
+sampling. They are now set to ib_cmfb (doc/failures.md), and the figures below are from the
+reviewed version. The review found no fault in the push-pull sink itself: the
+gate shows no drift from cycle to cycle (1.2 mV from vcmfb at the end of sampling, 6.7 mV at the
+end of a zero hold, 17.8 mV after +FS), the leak device pumps no charge because the gate falls only
+about 40 mV in a slew, the reset gate's time constant is 9 ns at ss_cold against a 47 ns sampling
+phase, the push-pull sink rests at 8% to 12% of the sink current over the corners, and the six flip
+gates leave 1.66 ns of non-overlap at the clock buffers at ss_cold. Power-on with the clocks stopped
+and the mismatch run were not reviewed. The cases below are the faults found around it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At ss_hot the 0.43 um push-pull sink adds 3.95 uA/V of output conductance while the narrower
+       static sink gives back 2.44 uA/V, so the gain bench falls from 73.4 dB to 73.1 dB.
+     - minor
+     - None kept. A 1 um long push-pull sink of the same W/L raises the core gain bench by
+       0.16 dB at ss_hot but settles to 0.081% at ss_cold (scratch settle deck on the extracted
+       core). The row stays open with the new figure.
+     - ``dc_gain`` in signoff/pending.
+   * - P2
+     - The README's table still gave the figures of the core before the push-pull sinks.
+     - minor
+     - The table gives the clean-clone run of the kept design.
+     - README, Results.
+   * - P3
+     - doc/ota.md gave the leak device a time constant of microseconds. On 0.4 pF it is about 1 s
+       at ss_cold, 1 ms at ss_hot and 60 us with fast transistors at 1.32 V and 85 C, so within a
+       hold the gate's level is the reset gate's.
+     - minor
+     - The text gives these figures and the leak's role, which is to keep the gate near its
+       reference while the clocks stop.
+     - doc/ota.md, Push-pull sinks.
+   * - P4
+     - The benches that freeze the hold state only printed a message when no push-pull gate was
+       found under any of its names, tested only the second-stage node, and closed the holders
+       anyway.
+     - minor
+     - Each bench tests all four nodes, leaves its holders open and prints no operating-point
+       figure when one is missing, so the rows on those figures fail.
+     - ``loop_op_*``, ``noise_op_*`` and ``smallsignal_op_*`` rows.
