@@ -270,7 +270,8 @@ and the mismatch run were not reviewed. The cases below are the faults found aro
      - minor
      - None kept. A 1 um long push-pull sink of the same W/L raises the core gain bench by
        0.16 dB at ss_hot but settles to 0.081% at ss_cold (scratch settle deck on the extracted
-       core). The row stays open with the new figure.
+       core). With the gates set to ib_cmfb the gain bench gives 73.3 dB at ss_hot. The row
+       stays open with that figure.
      - ``dc_gain`` in signoff/pending.
    * - P2
      - The README's table still gave the figures of the core before the push-pull sinks.

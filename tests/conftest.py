@@ -62,3 +62,13 @@ def run_deck(tmp_path):
         return Run(result)
 
     return run
+
+
+def standin_without(tmp_path, case, first, after):
+    """Copy of a stand-in netlist from tests/cases without the lines from first up to after."""
+    text = (CASES / case).read_text()
+    start = text.index(first)
+    end = text.index(after, start)
+    path = tmp_path / f"without_{case}"
+    path.write_text(text[:start] + text[end:])
+    return path

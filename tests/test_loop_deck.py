@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, standin_without
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 HEADER = f".lib {MODELS / 'cornerMOSlv.lib'} mos_tt\n.include {CASES / 'loop_standin.spice'}"
@@ -88,3 +88,12 @@ def test_kick_on_a_slow_common_node_is_left(run_deck):
     # 1 MOhm on the common node of about 3 pF keeps most of the kick after 600 ns
     run = run_deck("loop.sp", header=HEADER, params={"rcm": "1meg"}, osdi=True)
     assert run.figure("kick_decay_pct") > 50
+
+
+def test_missing_push_pull_gate_gives_no_operating_point(run_deck, tmp_path):
+    standin = standin_without(tmp_path, "loop_standin.spice", "* push-pull gates", "* the probed tail node")
+    header = f".lib {MODELS / 'cornerMOSlv.lib'} mos_tt\n.include {standin}"
+    run = run_deck("loop.sp", header=header, osdi=True)
+    assert "no push-pull gate under any of its names" in run.log
+    for name in ("op_in_mv", "op_out_mv", "op_vs1_mv"):
+        assert name not in run.figures

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from comdaf import noise
-from conftest import CASES
+from conftest import CASES, standin_without
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 HEADER = f".lib {MODELS / 'cornerMOSlv.lib'} mos_tt\n.include {CASES / 'smallsignal_standin.spice'}"
@@ -62,3 +62,12 @@ def test_held_operating_point_matches_a_settled_transient(standin):
     assert run.figure("op_in_mv") < 0.2
     assert run.figure("op_out_mv") < 0.2
     assert run.figure("op_vs1_mv") < 0.2
+
+
+def test_missing_push_pull_gate_gives_no_operating_point(run_deck, tmp_path):
+    standin = standin_without(tmp_path, "smallsignal_standin.spice", "* push-pull gates", "* the probed tail node")
+    header = f".lib {MODELS / 'cornerMOSlv.lib'} mos_tt\n.include {standin}"
+    run = run_deck("smallsignal.sp", header=header, osdi=True)
+    assert "no push-pull gate under any of its names" in run.log
+    for name in ("op_in_mv", "op_out_mv", "op_vs1_mv"):
+        assert name not in run.figures

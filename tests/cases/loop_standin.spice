@@ -81,6 +81,15 @@ rcm cmf cmn {rcm}
 eop outp cmn x3 vss 0.5
 eon cmn outn x3 vss 0.5
 
+* push-pull gates, coupled to second-stage nodes at a fixed bias and held near 0.5 V through 1 GOhm
+vn2a n2a vss 0.6
+vn2b n2b vss 0.6
+cpa n2a gpa 0.4p
+cpb n2b gpb 0.4p
+vgref gref vss 0.5
+rgpa gpa gref 1g
+rgpb gpb gref 1g
+
 * the probed tail node, a real device at fixed bias
 vg1 g1 vss 0.6
 vd1 vs1 vss 0.9

@@ -81,6 +81,10 @@ xcm1b outn n1bz cap_cmim c={cm1}
 * inverting second stage
 g2a n2a vss n1a vss {gm2}
 g2b n2b vss n1b vss {gm2}
+* second-stage outputs held at 0.5 V in DC, where the next stages take their signal from
+vn2ref n2ref vss 0.5
+in2a vss n2a {0.5 * g2}
+in2b vss n2b {0.5 * g2}
 r2a n2a vss {1 / g2}
 r2b n2b vss {1 / g2}
 c2a n2a vss {c2}
@@ -88,8 +92,8 @@ c2b n2b vss {c2}
 xsr2 n2a n2b rst vss switch
 
 * inverting DFC block with Cm2 back to the second-stage output
-g4a nda vss n2a vss {gm4}
-g4b ndb vss n2b vss {gm4}
+g4a nda vss n2a n2ref {gm4}
+g4b ndb vss n2b n2ref {gm4}
 r4a nda vss {1 / g4}
 r4b ndb vss {1 / g4}
 c4a nda vss {c4}
@@ -98,14 +102,21 @@ xcm2a nda n2a cap_cmim c={cm2}
 xcm2b ndb n2b cap_cmim c={cm2}
 
 * inverting third stage, the a half driving outn
-g3a outn vss n2a vss {gm3}
-g3b outp vss n2b vss {gm3}
+g3a outn vss n2a n2ref {gm3}
+g3b outp vss n2b n2ref {gm3}
 r3a outn vss {1 / g3}
 r3b outp vss {1 / g3}
 c3a outn vss {c3}
 c3b outp vss {c3}
 bcmp vss outp i = {gcm} * (0.6 - (v(outp) + v(outn)) / 2)
 bcmn vss outn i = {gcm} * (0.6 - (v(outp) + v(outn)) / 2)
+
+* push-pull gates, coupled to the second-stage outputs and held near 0.5 V through 1 GOhm
+cpa n2a gpa 0.4p
+cpb n2b gpb 0.4p
+vgref gref vss 0.5
+rgpa gpa gref 1g
+rgpb gpb gref 1g
 
 * the probed tail node, a real device at fixed bias
 vg1 g1 vss 0.6

@@ -22,10 +22,13 @@ and a constant-gm bias with a 4-bit rppd trim feeds the OTA. It is meant to sett
 
 The core (OTA and CMFB) is drawn, passes DRC and LVS, and the sample-and-hold benches simulate
 its extracted netlist (capacitance only) inside the otherwise schematic sample-and-hold. With the
-core's schematic the design settles within the specification's 0.05% at every corner and over the
-ten mismatch samples. With the extracted core it does so at tt, ss_hot and ff_cold and over the
-mismatch samples, but not at ss_cold, where the output rings after the full-scale slew and ends
-the hold 0.78% off. What is still open is listed in signoff/pending, which CI prints.
+extracted core the end-of-hold error is within the specification's 0.05% at the four corners,
+0.048% at ss_cold being the worst, but at ss_cold the output still rings at the end of a
+full-scale hold, so that the error over the last 1 ns of the hold reaches 0.105%, and with typical
+transistors at 1.08 V and -40 C the hold ends 0.12% off. Push-pull sinks on the outputs brought
+ss_cold from 0.78% to there, and the ring that remains comes from the DFC block, whose output
+leaves its operating range at full scale (doc/failures.md). What is still open is listed in
+signoff/pending, which CI prints.
 
 ## Results
 
@@ -95,32 +98,45 @@ because `--schematic` simulates the core from its LVS netlist, which has no wire
 
 ### Crossings
 
-Each block bench and the settle bench ran once outside CI at crossings of the specification's
-ranges, through a scratch configuration that adds corners to signoff/comdaf.toml (schematic), on
-commit 48da084, whose circuit this commit keeps (its OTA was then still typed out from a device
-list).
+The settle sequence ran once outside CI at crossings of the specification's ranges on the extracted
+core of this design, in scratch copies of the settle bench's deck (the netlist that
+`signoff sim signoff/comdaf.toml settle` writes, with the corner's models, supply and temperature
+put in by hand, and the trim code of the transistors' process as in every corner bench).
 
-| Crossing | settling | DC gain | phase margin | output CM | TG | start-up | bias at temperature |
-|---|---|---|---|---|---|---|---|
-| slow, 1.32 V, -40 C | 0.033% | 79.4 dB | 72.5 deg | 7.4 mV | 465 Ohm | 1.08 us | +10.04% (row at 10%) |
-| fast, 1.08 V, 85 C | 0.023% | 75.1 dB | 61.7 deg | 5.4 mV | 471 Ohm | 0.68 us | -6.0% |
-| typical, 1.08 V, -40 C | 0.0015% | 80.1 dB | 59.7 deg | 12.1 mV | 725 Ohm | 1.17 us | -5.2% |
-| typical, 1.08 V, 85 C | 0.029% | 75.6 dB | 63.9 deg | 6.6 mV | 636 Ohm | 0.87 us | -4.3% |
-| slow transistors, fast passives, 1.08 V, -40 C | 0.021% | 74.2 dB | 62.9 deg | 8.5 mV | 1319 Ohm | 1.22 us | +30.2% |
-| fast transistors, slow passives, 1.32 V, -40 C | 0.074% | 86.2 dB | | 11.2 mV | 275 Ohm | 0.97 us | -21.0% |
+| Crossing | settling | output CM | supply current |
+|---|---|---|---|
+| slow, 1.32 V, -40 C | 0.033% | 7.9 mV | 0.816 mA |
+| fast, 1.08 V, 85 C | 0.025% | 7.4 mV | 1.250 mA |
+| typical, 1.08 V, -40 C | 0.116% | 15.3 mV | 0.680 mA |
+| typical, 1.08 V, 85 C | 0.037% | 4.8 mV | 1.213 mA |
+| slow transistors, fast passives, 1.08 V, -40 C | 0.021% | 9.4 mV | 0.879 mA |
+| fast transistors, slow passives, 1.32 V, -40 C | 0.022% | 15.2 mV | 0.662 mA |
+
+Typical transistors at 1.08 V and -40 C miss the specification's 0.05%. The output rings there as
+at ss_cold (doc/failures.md, the ring that remains at ss_cold), and the case is listed here and
+not kept as a row. With inputs of 0.1 V, 0.25 V and 0.4 V differential the same scratch deck
+ended 0.011%, 0.016% and 0.023% of full scale off at tt and 0.007%, 0.018% and 0.052% at ss_cold,
+the last again from the ring.
+
+The block benches ran at the same crossings through a scratch configuration that adds corners to
+signoff/comdaf.toml (schematic), on commit 48da084, before the OTA was redrawn and before the
+push-pull sinks.
+
+| Crossing | DC gain | phase margin | TG | start-up | bias at temperature |
+|---|---|---|---|---|---|
+| slow, 1.32 V, -40 C | 79.4 dB | 72.5 deg | 465 Ohm | 1.08 us | +10.04% (row at 10%) |
+| fast, 1.08 V, 85 C | 75.1 dB | 61.7 deg | 471 Ohm | 0.68 us | -6.0% |
+| typical, 1.08 V, -40 C | 80.1 dB | 59.7 deg | 725 Ohm | 1.17 us | -5.2% |
+| typical, 1.08 V, 85 C | 75.6 dB | 63.9 deg | 636 Ohm | 0.87 us | -4.3% |
+| slow transistors, fast passives, 1.08 V, -40 C | 74.2 dB | 62.9 deg | 1319 Ohm | 1.22 us | +30.2% |
+| fast transistors, slow passives, 1.32 V, -40 C | 86.2 dB | | 275 Ohm | 0.97 us | -21.0% |
 
 The trim table is keyed by the transistors' process alone, so where the passives cross the
 transistors the benches run at a code that the trim would not pick, and the bias is off by 21% to
-30%. With the code that the trim bench picks there (7 and 10), the slow-transistor crossing
-settles to 0.021% with 77.2 dB of gain and the fast-transistor crossing to 0.041%, with the bias
-within 3%. The trim bench itself refuses every crossing, because its table check compares the
-code it picks at that supply and passive corner with the table's code for the process. At the slow
-corner and 1.32 V the bias is 10.04% above its expected value, just past its own 10% row, since
-the constant-gm bias rises with the supply. These are listed here and not kept as rows.
-
-With inputs of 0.1 V, 0.25 V and 0.4 V differential the settle sequence on a scratch copy of the
-design ended 0.009%, 0.013% and 0.020% of full scale off at tt and 0.005%, 0.014% and 0.026% at
-ss_cold.
+30%. The trim bench itself refuses every crossing, because its table check compares the code it
+picks at that supply and passive corner with the table's code for the process. At the slow corner
+and 1.32 V the bias is 10.04% above its expected value, just past its own 10% row, since the
+constant-gm bias rises with the supply. These are listed here and not kept as rows.
 
 One settle run at tt (fifteen periods) takes about 40 s of CPU time on the schematic and 150 s with
 the extracted core, and one loop run, the longest bench, about 120 s.

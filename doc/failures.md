@@ -302,3 +302,20 @@ loop and noise benches at tt. Attempts 1 to 3 were not kept. Attempt 4 is the de
   zero-input holds of the settle bench's pre-roll, against the 1 mV of its row. Set to ib_cmfb, the
   sinks' diode-connected reference, the move is 0.84 mV at ss_hot and 0.28 mV at tt and ss_cold
   (scratch settle deck on the extracted core).
+- **The ring that remains at ss_cold.** With the push-pull sinks the end-of-hold error at ss_cold
+  is 0.048%, but over the last 12 ns of a full-scale hold the differential output still swings by
+  about 2% of full scale peak to peak at 100 MHz, so the figure depends on where the ring crosses
+  its target at the sampling instant. The settle bench now prints the worst error over the last
+  1 ns of each full-scale hold (settling_window), which is 0.105% at ss_cold. The waveforms give
+  the cause: at full scale the DFC outputs sit near 0.12 V and 0.54 V, because the DFC load, with
+  its cross-coupled half as wide as its diode, has no differential conductance of its own, and the
+  block integrates the static difference of the second-stage outputs that the third stage needs
+  at full scale (about 20 mV, with a DFC gain of about 22). The low side is then below threshold for
+  the rest of the hold, the DFC block no longer damps the loop, and the output rings. On scratch
+  copies of the extracted netlist, DFC cross-coupled loads at 0.6 of their diodes with Cm2 twice as
+  large cut the ring at ss_cold from 2.2% to 0.3% peak to peak and settled ss_cold to 0.006%, but
+  left a 10 ns tail from the DFC output's own pole (Cm2 over the load's conductance) that ended
+  ss_hot 0.099% and tt 0.085% off. With Cm2 1.5 times larger the figures were 0.012%, 0.112% and
+  0.095%, and with loads at 0.75 of their diodes and Cm2 1.5 times larger 0.018%, 0.063% and 0.047%.
+  A DFC block whose gain times the static second-stage difference at full scale fits within its
+  output range, with Cm2 and gm4 chosen again for the damping, is the next design step.
