@@ -33,7 +33,10 @@ template, not this file.
 | phi2, hold | 50 ns to 98 ns | each bottom plate connects to the output of its own polarity, and the output settles to the sampled input |
 
 The phases need 2 ns of non-overlap on both sides of the hold phase. Read the output at the end
-of hold (97.8 ns of each period in the benches).
+of hold (97.8 ns of each period in the benches). With slow transistors at -40 C the output still
+rings at the end of a full-scale hold: it is within 0.05% at 97.8 ns but up to 0.105% off within
+the last 1 ns, and with typical transistors at 1.08 V and -40 C a full-scale hold ends 0.12% off.
+Do not shorten the hold phase below 48 ns or read the output early at low temperature.
 
 ## Operating conditions
 

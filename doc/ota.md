@@ -107,7 +107,10 @@ at 0.25 V swing falls to 73.4 dB there, short of the specification's 75 dB.
 
 ## Noise at tt
 
-From the noise bench at tt on the kept design.
+From the noise bench at tt on the core's schematic, with three flip gates and before the push-pull
+sinks (the clean-clone run of .ci/run on commit c18f480). With the push-pull sinks and six flip
+gates the total on the schematic is 185.9 uV (`signoff sim signoff/comdaf.toml noise --corner tt
+--samples 0 --schematic` on commit 6010bef), and the README gives the extracted core's.
 
 | Source | uV rms |
 |---|---|
