@@ -60,9 +60,10 @@ the mismatch samples where the row has them. The schematic column is from
 {schematic_run}. The extracted column, in which the core (OTA and CMFB) is simulated from its
 extracted layout inside the otherwise schematic sample-and-hold, is from {extracted_run}. Noise is
 an estimate from `.noise` in the frozen hold configuration plus the sampled kT/C, because ngspice
-has no periodic noise analysis. Rows whose benches simulate only leaves that are not drawn (the
-DC gain, the switches, the bias and trim, the loads) give the same figure in both columns. A row
-marked open is not met, and its reason gives the best figure.
+has no periodic noise analysis. Rows whose benches simulate only leaves (the DC gain, the
+switches, the bias and trim, the loads) run on schematics in both columns, and the DC gain differs
+between them because the schematic column's run predates the push-pull sinks. A row marked open
+is not met, and its reason gives the best figure.
 
 {table}
 
@@ -74,8 +75,8 @@ their corner.
 ![Settling at tt and ss_cold](datasheet_settle.png)
 
 The settle bench holds -FS, +FS and zero in its last three periods. The lower panel shows the
-differential output minus the sampled input. At ss_cold the output rings after the full-scale
-slew and ends the hold outside the limit.
+differential output minus the sampled input. At ss_cold the output still rings after the
+full-scale slew, and the end of the hold falls where the ring is within the limit.
 
 ![Loop gain and phase at tt](datasheet_loop.png)
 

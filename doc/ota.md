@@ -62,7 +62,7 @@ go below ground at every corner.
 ## Push-pull sinks
 
 The drawn core carries about 122 fF of wiring on each first-stage output and 178 fF on each
-second-stage output (README, Layout). With it the hold at ss_cold no longer recovered from the slew: the output
+second-stage output (doc/failures.md, Layout). With it the hold at ss_cold no longer recovered from the slew: the output
 rang to the end of the hold and the extracted core settled to 0.78% there. Each output therefore
 has a push-pull sink beside its static sink (Mpa on outn, Mpb on outp), a 1 um by 0.43 um NMOS
 whose gate is coupled through 0.4 pF (Cpa, Cpb) to the second-stage output that drives the same
