@@ -25,9 +25,15 @@ xdut vdd 0 vinp vinn voutp voutn vcm vcm_top phi1 phi1a phi2 trim0 trim1 trim2 t
 
 * Inner probes
 * The drawn core's devices lose their names in extraction, so the first-stage tail is held by its
-* common-source node: with the inputs within 1 mV, 1 mV there keeps the tail within about 4%.
+* common-source node: with the inputs within 1 mV, 1 mV there keeps the tail within about 4%. The
+* node is xota.vs1 in the core's schematic and xota_vs1 once the core is extracted, so it is tied
+* by a 0 V source from both names to pr_vs1. A name that the netlist lacks is a node of its own,
+* and 1 TOhm holds pr_vs1 at 0 V when the netlist has neither; the deck then prints no tail figure.
+vpr_vs1_s xdut.xcore.xota.vs1 pr_vs1 0
+vpr_vs1_e xdut.xcore.xota_vs1 pr_vs1 0
+rpr_vs1 pr_vs1 0 1e12
 .control
-set tail = v(xdut.xcore.xota_vs1)
+set tail = v(pr_vs1)
 .endc
 
 * equal charge kick into both outputs, off until the kick test
@@ -40,6 +46,12 @@ save v(vdd) v(voutp) v(voutn) v(xdut.topp) v(xdut.topn) v(xdut.botp) v(xdut.botn
 tran 0.1n 897.8n
 set tranplot = $curplot
 let tail_v = $tail
+let tail_seen = vecmax(abs(tail_v))
+set tail_found = 1
+if tail_seen < 1e-6
+  set tail_found = 0
+  echo "loop: the first-stage tail is under neither of its names, no tail figure"
+end
 let cs_p = v(xdut.topp) - v(xdut.botp)
 let cs_n = v(xdut.topn) - v(xdut.botn)
 let cc_p = v(voutp) - v(xdut.vcmfb)
@@ -281,7 +293,9 @@ end
 if $pp_found > 0
   echo "op_in_mv = $op_in"
   echo "op_out_mv = $op_out"
-  echo "op_vs1_mv = $op_vs1"
+  if $tail_found > 0
+    echo "op_vs1_mv = $op_vs1"
+  end
 end
 echo "kick_decay_pct = $decay_worst"
 if $found_ugf eq 3

@@ -3,17 +3,18 @@
 
 xdut vdd 0 vinp vinn voutp voutn vcm vcm_top phi1 phi1a phi2 trim0 trim1 trim2 trim3 itest sh
 
-* Inner probes, the core's under the names that its extraction gives them
+* Inner probes, the core's under both of its netlists' names
 .ic v(xdut.vcmfb)=0.5 v(xdut.topp)={vcm_top} v(xdut.topn)={vcm_top}
+.include $ROOT/benches/core_probes.inc
 .control
 set top_p = v(xdut.topp)
 set top_n = v(xdut.topn)
-set n1a = v(xdut.xcore.xota_n1a)
-set n1b = v(xdut.xcore.xota_n1b)
-set n2a = v(xdut.xcore.xota_n2a)
-set n2b = v(xdut.xcore.xota_n2b)
-set nda = v(xdut.xcore.xota_nda)
-set ndb = v(xdut.xcore.xota_ndb)
+set n1a = v(pr_n1a)
+set n1b = v(pr_n1b)
+set n2a = v(pr_n2a)
+set n2b = v(pr_n2b)
+set nda = v(pr_nda)
+set ndb = v(pr_ndb)
 .endc
 
 * supply and the trim code of this process
@@ -88,6 +89,20 @@ meas tran itest avg i(vit) from=1000n to=1500n
 meas tran tbench avg v(tsense) from=1000n to=1500n
 meas tran vcmref avg v(vcms) from=1000n to=1500n
 
+* a probe found under neither name stays at 0 V, and its figures are left out
+let n1_seen = min(vecmax(abs($n1a)), vecmax(abs($n1b)))
+let n2_seen = min(vecmax(abs($n2a)), vecmax(abs($n2b)))
+let nd_seen = min(vecmax(abs($nda)), vecmax(abs($ndb)))
+if n1_seen < 1e-6
+  echo "settle: a first-stage output is under neither of its names, no n1 figures"
+end
+if n2_seen < 1e-6
+  echo "settle: a second-stage output is under neither of its names, no n2 figures"
+end
+if nd_seen < 1e-6
+  echo "settle: a DFC output is under neither of its names, no nd figures"
+end
+
 * stage differentials at the end of the last sampling phase
 let d1 = $n1a - $n1b
 let d2 = $n2a - $n2b
@@ -158,14 +173,20 @@ echo "bias_dev_pct = $&bias_dev"
 echo "idd_ma = $&idd"
 echo "vocm_err_mv = $&vocm_err"
 echo "offset_mv = $&offset_mv"
-echo "n1_diff_mv = $&n1mv"
-echo "n2_diff_mv = $&n2mv"
-echo "n1_min_v = $&n1_lo"
-echo "n1_max_v = $&n1_hi"
-echo "n2_min_v = $&n2_lo"
-echo "n2_max_v = $&n2_hi"
-echo "nd_min_v = $&nd_lo"
-echo "nd_max_v = $&nd_hi"
+if n1_seen ge 1e-6
+  echo "n1_diff_mv = $&n1mv"
+  echo "n1_min_v = $&n1_lo"
+  echo "n1_max_v = $&n1_hi"
+end
+if n2_seen ge 1e-6
+  echo "n2_diff_mv = $&n2mv"
+  echo "n2_min_v = $&n2_lo"
+  echo "n2_max_v = $&n2_hi"
+end
+if nd_seen ge 1e-6
+  echo "nd_min_v = $&nd_lo"
+  echo "nd_max_v = $&nd_hi"
+end
 echo "top_min_v = $&top_lo"
 echo "slope_p_v_us = $&slope_p_max"
 echo "slope_n_v_us = $&slope_n_max"

@@ -97,3 +97,28 @@ def test_missing_push_pull_gate_gives_no_operating_point(run_deck, tmp_path):
     assert "no push-pull gate under any of its names" in run.log
     for name in ("op_in_mv", "op_out_mv", "op_vs1_mv"):
         assert name not in run.figures
+
+
+def tail_renamed(tmp_path, inner, outer):
+    """Loop stand-in with the probed tail under the OTA's node name inner and, when outer is
+    given, a core-level source on the extraction's name xota_vs1."""
+    text = (CASES / "loop_standin.spice").read_text()
+    text = text.replace("vd1 vs1 vss 0.9\nxmt1 vs1 ", f"vd1 {inner} vss 0.9\nxmt1 {inner} ")
+    if outer:
+        text = text.replace(".ends core", "vtail xota_vs1 vss 0.9\n.ends core")
+    path = tmp_path / "loop_standin_tail.spice"
+    path.write_text(text)
+    return f".lib {MODELS / 'cornerMOSlv.lib'} mos_tt\n.include {path}"
+
+
+def test_tail_under_the_extraction_name(run_deck, tmp_path):
+    run = run_deck("loop.sp", header=tail_renamed(tmp_path, "vs1_inner", True), osdi=True)
+    assert run.returncode == 0 and not run.errors, run.log[-3000:]
+    assert run.figure("op_vs1_mv") < 0.2
+
+
+def test_tail_under_neither_name_gives_no_tail_figure(run_deck, tmp_path):
+    run = run_deck("loop.sp", header=tail_renamed(tmp_path, "vs1_inner", False), osdi=True)
+    assert "the first-stage tail is under neither of its names" in run.log
+    assert "op_vs1_mv" not in run.figures
+    assert run.figure("op_in_mv") < 0.2

@@ -1,7 +1,7 @@
 """Settle deck figures on a stand-in for sh with known waveforms."""
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT
 
 STANDIN = (".include $ROOT/spice/sh.spice", f".include {CASES / 'settle_standin.spice'}")
 
@@ -53,7 +53,21 @@ def test_memory_and_preroll_keep_their_size_when_negative(run_deck):
     assert run.figure("preroll_cm_mv") == pytest.approx(1.0, rel=1e-3)
 
 
-def test_missing_probe_fails(run_deck):
-    run = run_deck("settle.sp", replace=[STANDIN, ("set nda = v(xdut.xcore.xota_nda)", "set nda = v(xdut.xcore.xota_nd_gone)")])
-    assert any("nd_gone" in line for line in run.errors)
-    assert "nd_min_v" not in run.figures
+def test_missing_probe_fails(run_deck, tmp_path):
+    probes = (ROOT / "benches" / "core_probes.inc").read_text()
+    gone = tmp_path / "probes_gone.inc"
+    gone.write_text(probes.replace("xota.nda", "xota.nd_gone").replace("xota_nda", "xota_nd_gone"))
+    run = run_deck("settle.sp", replace=[STANDIN, (".include $ROOT/benches/core_probes.inc", f".include {gone}")])
+    assert any("a DFC output is under neither of its names" in line for line in run.log.splitlines())
+    assert "nd_min_v" not in run.figures and "nd_max_v" not in run.figures
+    assert run.figure("n1_min_v") == pytest.approx(0.2, rel=1e-3)
+    assert run.figure("err_pct") == pytest.approx(0.03, rel=1e-3)
+
+def test_probes_under_the_schematic_names(run_deck, tmp_path):
+    standin = (CASES / "settle_standin.spice").read_text().replace("xota_n", "xota.n")
+    dotted = tmp_path / "settle_standin_schematic.spice"
+    dotted.write_text(standin)
+    run = run_deck("settle.sp", replace=[(STANDIN[0], f".include {dotted}")])
+    assert run.returncode == 0 and not run.errors, run.log[-3000:]
+    for name, value in {"n1_min_v": 0.2, "n2_max_v": 1.15, "nd_min_v": -0.1, "n1_diff_mv": 10.0}.items():
+        assert run.figure(name) == pytest.approx(value, rel=1e-3), name

@@ -90,7 +90,8 @@ vgref gref vss 0.5
 rgpa gpa gref 1g
 rgpb gpb gref 1g
 
-* the probed tail node, a real device at fixed bias
+* the probed tail node, a real device at fixed bias, under the name that the core's schematic
+* gives it (tests rename it to the extraction's name)
 vg1 g1 vss 0.6
 vd1 vs1 vss 0.9
 xmt1 vs1 g1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
@@ -100,6 +101,4 @@ xmt1 vs1 g1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 .subckt core vdd vss inp inn outp outn vcmfb vcmfb_sink vcm ib_ota1 ib_ota2 p1 p1b p2 p2b
 xota vdd vss inp inn outp outn vcmfb_sink p1 p1b ib_ota1 ib_ota2 ib_cmfb ota
 xcmfb vdd vss outp outn vcmfb vcm ib_cmfb p1 p1b p2 p2b cmfb
-* the probed tail node, under the name that the core's extraction gives it
-vtail xota_vs1 vss 0.9
 .ends core
