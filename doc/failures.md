@@ -93,6 +93,14 @@ schematic, in the run named beside them.
 - **A switch that opens in AC.** ngspice's voltage-controlled switch is open in an AC analysis
   whatever its state, so the loop bench's stand-in circuit in tests/cases uses a
   conductance driven by its control voltage instead.
+- **Benches bound to the extraction's names.** When the sample-and-hold benches moved to the
+  extracted core, the settle and loop decks probed the inner nodes as xota_n1a and xota_vs1, the
+  extraction's names, and on the core's schematic (xota.n1a) ngspice stopped on the missing
+  vectors, so no row of either bench was measured there (`signoff sim signoff/comdaf.toml ...
+  --schematic` on commit b333be0). Each inner node is now tied by a 0 V source from both names to
+  a bench node, held at 0 V by 1 TOhm when the netlist has neither, and a node that stays at 0 V
+  through the run has its figures left out with a line that says so. The noise bench already
+  read its tail probe under both names.
 
 ## Bias
 
