@@ -34,46 +34,47 @@ signoff/pending, which CI prints.
 
 The extracted column comes from the clean-clone run of .ci/run on commit 6cc2601, in which
 signoff/comdaf.toml simulates the core from its extraction, with the push-pull sinks and six flip
-gates, and which ended SIGNOFF OPEN for both configurations. The schematic column comes from the
-xschem leaves with their estimated wire loads, in the clean-clone run of .ci/run on commit c18f480
-(`signoff run signoff/comdaf.toml`), when signoff/comdaf.toml still simulated the core's schematic,
-before the push-pull sinks and with three flip gates. The schematic has not been signed off since,
-and of its rows only the noise was run again (185.9 uV, `signoff sim signoff/comdaf.toml noise
---corner tt --samples 0 --schematic` on commit 6010bef).
+gates, and which ended SIGNOFF OPEN for both configurations. The schematic column comes from
+`signoff run signoff/comdaf.toml -D core_layout= -D core_schematic=build/netlist/core.spice --only spec`
+on commit 3b871da, the same circuit, with the core simulated from its schematic and the estimated
+wire loads of its xschem leaves; that run judges no layout and ended SIGNOFF FAIL on the open rows
+below and on the settling_window row of signoff/pending, which the schematic meets.
 The noise is an estimate from `.noise` in the frozen hold configuration plus the sampled kT/C,
 since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt, schematic | tt, extracted | Worst corner, schematic | Worst corner, extracted | Status |
 |---|---|---|---|---|---|---|
-| settling error, full-scale step, end of hold | at most 0.05% | 0.0257% | 0.0328% | 0.0417% at ss_cold | 0.0484% at ss_cold | met |
-| settling error over the last 1 ns of each full-scale hold (own row) | at most 0.05% | | 0.0363% | | 0.105% at ss_cold | open at ss_cold |
-| settling error, 10 mismatch samples at tt | at most 0.05% | | | 0.0287% | 0.0371% | met |
-| loop phase margin in hold, worst of a zero, +FS and -FS hold | at least 50 deg | 66.3 deg | 63.1 deg | 63.9 deg at ss_cold | 60.5 deg at ss_cold | met |
-| common-mode loop phase margin | at least 45 deg | 102.4 deg | 104.8 deg | 99.0 deg at ss_cold | 100.9 deg at ss_cold | met |
-| OTA DC gain at 0.25 V swing (schematic row) | at least 75 dB | 80.5 dB (gain bench on the OTA's schematic, in the run on 6cc2601) | 80.4 dB (core bench) | 73.3 dB at ss_hot (the same run) | 73.7 dB at ss_hot (core bench) | open at ss_hot |
-| input-referred noise | at most 200 uV | 190.0 uV | 195.7 uV | (tt only) | (tt only) | met |
-| supply current | at most 1.6 mA (stretch 1.2 mA) | 1.015 mA | 1.022 mA | (tt only) | (tt only) | met |
-| output common mode error | at most 30 mV | 2.7 mV | 6.9 mV | 12.5 mV at ss_cold, 8.4 mV over mismatch | 14.5 mV at ss_cold | met |
-| loop bench's held operating point against the transient's end of hold, inputs (own row) | at most 1 mV | 0.54 mV | 1.15 mV | 1.54 mV at ss_cold | 3.06 mV at ss_cold | open |
-| hold memory, a zero hold after +FS (own row) | at most 0.005% | 0.0000% | 0.0000% | 0.0015% at ss_cold | 0.0011% at ss_cold | met |
+| settling error, full-scale step, end of hold | at most 0.05% | 0.0251% | 0.0328% | 0.0419% at ss_cold | 0.0484% at ss_cold | met |
+| settling error over the last 1 ns of each full-scale hold (own row) | at most 0.05% | 0.0271% | 0.0363% | 0.0419% at ss_hot | 0.105% at ss_cold | met on the schematic, open extracted at ss_cold |
+| settling error, 10 mismatch samples at tt | at most 0.05% | | | 0.0326% | 0.0371% | met |
+| loop phase margin in hold, worst of a zero, +FS and -FS hold | at least 50 deg | 67.8 deg | 63.1 deg | 65.5 deg at ss_cold | 60.5 deg at ss_cold | met |
+| common-mode loop phase margin | at least 45 deg | 103.6 deg | 104.8 deg | 100.1 deg at ss_cold | 100.9 deg at ss_cold | met |
+| OTA DC gain at 0.25 V swing (schematic row) | at least 75 dB | 80.5 dB | 80.4 dB (core bench) | 73.3 dB at ss_hot | 73.7 dB at ss_hot (core bench) | open at ss_hot |
+| input-referred noise | at most 200 uV | 186.8 uV | 195.7 uV | (tt only) | (tt only) | met |
+| supply current | at most 1.6 mA (stretch 1.2 mA) | 1.019 mA | 1.022 mA | (tt only) | (tt only) | met |
+| output common mode error | at most 30 mV | 3.0 mV | 6.9 mV | 9.6 mV at ss_cold | 14.5 mV at ss_cold | met |
+| loop bench's held operating point against the transient's end of hold, inputs (own row) | at most 1 mV | 1.04 mV | 1.15 mV | 2.43 mV at ss_cold | 3.06 mV at ss_cold | open |
+| hold memory, a zero hold after +FS (own row) | at most 0.005% | 0.0000% | 0.0000% | 0.0014% at ss_cold | 0.0011% at ss_cold | met |
 | transmission-gate resistance | at most 5 kOhm | 476 Ohm | | 1319 Ohm at ss_cold | | met |
 | bias start-up time | at most 10 us | 0.97 us | | 1.28 us at ss_cold | | met |
-| bias current after trim | within 5% | -0.03% (code 8) | | +1.71% at ff_cold (code 4) | | met |
+| bias current after trim | within 5% | -0.02% (code 8) | | +1.71% at ff_cold (code 4) | | met |
 | one stable state of the cross-coupled loads (own rows) | positive resistance, paths within 1 mV | 10.6 kOhm, 0.04 mV | | 1.00 kOhm, 0.07 mV over mismatch | | met |
-| model against transistors, end-of-hold error | within 0.02% | | 0.0084% (model bench) | (tt only) | (tt only) | met |
-| SFDR near Nyquist (stretch) | at least 66 dB | | 88.4 dB (model) | (tt only) | (tt only) | met |
+| model against transistors, end-of-hold error | within 0.02% | 0.0007% (model bench) | 0.0084% (model bench) | (tt only) | (tt only) | met |
+| SFDR near Nyquist (stretch) | at least 66 dB | 88.4 dB (model) | 88.4 dB (model) | (tt only) | (tt only) | met |
 
 | trim register bench and reset test, failed checks and unknown outputs | 0 and 0 | | 0 and 0 (with the model) | | | met |
 | trim register through the stock flow, worst setup and hold slack at slow and fast | at least 0 ns | | 78.23 ns and 0.132 ns | | | met |
 | trim register through the stock flow, routing and DRC violations | 0 | | 0 (with the kit's fill) | | | met |
 
-The model, logic and flow rows come from the command benches `model`, `logic` and `flow` in the
-extracted column's run (`make model`, `make logic` and `make flow` run them alone), which the Model
-and Trim register sections describe.
+The model, logic and flow rows come from the command benches `model`, `logic` and `flow` in each
+column's run, which `make model`, `make logic` and `make flow` run alone and the Model and Trim
+register sections describe. The model bench compares the model with the core of its column, and
+the logic and flow rows are the extracted column's run.
 
-The noise at tt on the schematic splits into sampled kT/C 105.7 uV, first stage 95 uV, second
-stage 81 uV, nulling resistors 56 uV, third stage and CMFB 51 uV, DFC block 51 uV and switches
-28 uV. With the extracted core, the push-pull sinks and six flip gates the OTA's share is
+Before the push-pull sinks, with three flip gates, the noise at tt on the schematic (190.0 uV)
+split into sampled kT/C 105.7 uV, first stage 95 uV, second stage 81 uV, nulling resistors 56 uV,
+third stage and CMFB 51 uV, DFC block 51 uV and switches 28 uV; with them it is 186.8 uV (the
+schematic column's run). With the extracted core, the push-pull sinks and six flip gates the OTA's share is
 165.3 uV, of which the switches give 22.9 uV, and the sampled kT/C 104.8 uV, so the total is
 195.7 uV. Before the push-pull sinks, with three flip gates, the extracted core gave 198.0 uV.
 doc/ota.md gives the OTA's large-signal budget, and doc/failures.md the attempts that led to it and

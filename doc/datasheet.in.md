@@ -61,9 +61,9 @@ the mismatch samples where the row has them. The schematic column is from
 extracted layout inside the otherwise schematic sample-and-hold, is from {extracted_run}. Noise is
 an estimate from `.noise` in the frozen hold configuration plus the sampled kT/C, because ngspice
 has no periodic noise analysis. Rows whose benches simulate only leaves (the DC gain, the
-switches, the bias and trim, the loads) run on schematics in both columns, and the DC gain differs
-between them because the schematic column's run predates the push-pull sinks. A row marked open
-is not met, and its reason gives the best figure.
+switches, the bias and trim, the loads) run on the same schematics in both columns and give the
+same figures. A row marked open is not met, and its reason gives the best figure; the status is
+the extracted column's.
 
 {table}
 
