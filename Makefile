@@ -21,7 +21,7 @@ else
   CORNERS := $(CORNER)
 endif
 
-.PHONY: all netlist schematic-png sim corners mismatch trim trimcodes test noise layout kitrules picture coupling extract postsim logic flow model datasheet clean
+.PHONY: all netlist schematic-png sim corners crossings mismatch trim trimcodes test noise layout kitrules picture coupling extract postsim logic flow model datasheet clean
 
 all: netlist
 
@@ -116,6 +116,12 @@ postsim: netlist layout
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || status=1; \
 	  done; \
 	done; exit $$status
+
+# the block benches and the settle bench once at the crossings of crossings/crossings.toml, the core
+# extracted; the figures go to build/crossings and the README's Crossings section
+CROSSINGS := x_ss_hi_cold,x_ff_lo_hot,x_tt_lo_cold,x_tt_lo_hot,x_ss_fastpass,x_ff_slowpass
+crossings: netlist layout
+	signoff sim crossings/crossings.toml gain loop tgate startup settle --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # doc/datasheet.md and its plots; the two tables of figures are kept from named sign-off runs with
 # tools/datasheet.py keep (README, Datasheet)

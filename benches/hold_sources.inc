@@ -35,21 +35,21 @@ xln voutn 0 cap_cmim w=25.77u l=25.77u
 
 * DC holders across each Cs (top minus bottom) and each CMFB sense capacitor (output minus vcmfb).
 * Bench-only: 1e12 H is open in band and noiseless. Each holder is cut off by 1e15 Ohm and its
-* inductor is 1 H during the transient, because ngspice stops at the first time steps with a
-* 1e12 H holder in place; the deck sets 1e12 H and closes the holders (alter rh... = 1m) before its
-* operating point. Close only one of the two sense-capacitor holders: both would fix the output
+* inductor is 1 nH during the transient, because ngspice stops at the first time steps with a
+* 1e12 H holder in place, and with 1 H at ff, 1.32 V, -40 C and slow passives; the deck sets
+* 1e12 H and closes the holders (alter rh... = 1m) before its operating point. Close only one of the two sense-capacitor holders: both would fix the output
 * differential at DC against the OTA's own loop.
 rhcp xdut.topp xhcp 1e15
-lhcp xhcp hcp 1
+lhcp xhcp hcp 1n
 vhcp hcp xdut.botp {vcm_top-vcm}
 rhcn xdut.topn xhcn 1e15
-lhcn xhcn hcn 1
+lhcn xhcn hcn 1n
 vhcn hcn xdut.botn {vcm_top-vcm}
 rhfp voutp xhfp 1e15
-lhfp xhfp hfp 1
+lhfp xhfp hfp 1n
 vhfp hfp xdut.vcmfb 0
 rhfn voutn xhfn 1e15
-lhfn xhfn hfn 1
+lhfn xhfn hfn 1n
 vhfn hfn xdut.vcmfb 0
 
 * DC holders across the push-pull coupling capacitors (second-stage output minus push-pull gate),
@@ -70,10 +70,10 @@ vpb_g1 xdut.xcore.xota.gpb pp_gpb 0
 vpb_g2 xdut.xcore.xota_gpb pp_gpb 0
 vpb_g3 xdut.xota.gpb pp_gpb 0
 rhpa pp_n2a xhpa 1e15
-lhpa xhpa hpa 1
+lhpa xhpa hpa 1n
 vhpa hpa pp_gpa 0
 rhpb pp_n2b xhpb 1e15
-lhpb xhpb hpb 1
+lhpb xhpb hpb 1n
 vhpb hpb pp_gpb 0
 
 * vcmfb is tied only to capacitors until the holders close, so a bench-only switch sets it at

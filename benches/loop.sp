@@ -45,6 +45,12 @@ ikn 0 voutn pulse(0 0 5n 0.1n 0.1n 1n 1)
 save v(vdd) v(voutp) v(voutn) v(xdut.topp) v(xdut.topn) v(xdut.botp) v(xdut.botn) v(xdut.vcmfb) $tail v(pp_n2a) v(pp_gpa) v(pp_n2b) v(pp_gpb)
 tran 0.1n 897.8n
 set tranplot = $curplot
+let tran_end = time[length(time) - 1]
+set tran_ok = 1
+if tran_end < 897.7e-9
+  set tran_ok = 0
+  echo "loop: the transient stopped at $&tran_end s, before the end of the -FS hold, no figures"
+end
 let tail_v = $tail
 let tail_seen = vecmax(abs(tail_v))
 set tail_found = 1
@@ -289,7 +295,13 @@ foreach end_time 697.8n 797.8n 897.8n
   alter @ikn[pulse] = [ 0 0 5n 0.1n 0.1n 1n 1 ]
 end
 
-* figures, worst of the three holds
+* figures, worst of the three holds, when the transient reached the end of the holds
+if $tran_ok eq 0
+  set pp_found = 0
+  set found_ugf = 0
+  set found_f180 = 0
+  set found_cm = 0
+end
 if $pp_found > 0
   echo "op_in_mv = $op_in"
   echo "op_out_mv = $op_out"
@@ -297,7 +309,9 @@ if $pp_found > 0
     echo "op_vs1_mv = $op_vs1"
   end
 end
-echo "kick_decay_pct = $decay_worst"
+if $tran_ok > 0
+  echo "kick_decay_pct = $decay_worst"
+end
 if $found_ugf eq 3
   echo "pm_deg = $pm_worst"
   echo "ugf_mhz = $ugf_low"

@@ -122,3 +122,11 @@ def test_tail_under_neither_name_gives_no_tail_figure(run_deck, tmp_path):
     assert "the first-stage tail is under neither of its names" in run.log
     assert "op_vs1_mv" not in run.figures
     assert run.figure("op_in_mv") < 0.2
+
+
+def test_transient_that_stops_early_gives_no_figures(run_deck):
+    # a transient cut at 500 ns stands in for one that ngspice stopped before the holds ended
+    run = run_deck("loop.sp", header=HEADER, osdi=True, replace=[("tran 0.1n 897.8n", "tran 0.1n 500n")])
+    assert "before the end of the -FS hold, no figures" in run.log
+    for name in ("pm_deg", "ugf_mhz", "gm_db", "cm_pm_deg", "op_in_mv", "op_out_mv", "op_vs1_mv", "kick_decay_pct"):
+        assert name not in run.figures

@@ -104,39 +104,43 @@ because `--schematic` simulates the core from its LVS netlist, which has no wire
 
 ### Crossings
 
-The settle sequence ran once outside CI at crossings of the specification's ranges on the extracted
-core of this design, in scratch copies of the settle bench's deck (the netlist that
-`signoff sim signoff/comdaf.toml settle` writes, with the corner's models, supply and temperature
-put in by hand, and the trim code of the transistors' process as in every corner bench).
+`make crossings` ran the settle bench and the block benches once outside CI at six crossings of
+the specification's ranges (crossings/crossings.toml), with the core extracted and the trim code
+of the transistors' process as in every corner bench. The figures are from that command on commit
+3b871da, except the loop bench at fast transistors, slow passives, 1.32 V and -40 C, which stopped
+at its first time steps there and ran again after the fix that doc/failures.md gives (Benches, holders
+at a crossing), and which gave the same figures at tt after it as before (63.07 deg, 1.15 mV).
 
-| Crossing | settling | output CM | supply current |
-|---|---|---|---|
-| slow, 1.32 V, -40 C | 0.033% | 7.9 mV | 0.816 mA |
-| fast, 1.08 V, 85 C | 0.025% | 7.4 mV | 1.250 mA |
-| typical, 1.08 V, -40 C | 0.116% | 15.3 mV | 0.680 mA |
-| typical, 1.08 V, 85 C | 0.037% | 4.8 mV | 1.213 mA |
-| slow transistors, fast passives, 1.08 V, -40 C | 0.021% | 9.4 mV | 0.879 mA |
-| fast transistors, slow passives, 1.32 V, -40 C | 0.022% | 15.2 mV | 0.662 mA |
+| Crossing | settling | over the last 1 ns | output CM | supply current |
+|---|---|---|---|---|
+| slow, 1.32 V, -40 C | 0.033% | 0.033% | 7.9 mV | 0.817 mA |
+| fast, 1.08 V, 85 C | 0.025% | 0.028% | 7.4 mV | 1.250 mA |
+| typical, 1.08 V, -40 C | 0.116% | 0.114% | 15.3 mV | 0.680 mA |
+| typical, 1.08 V, 85 C | 0.037% | 0.040% | 4.8 mV | 1.213 mA |
+| slow transistors, fast passives, 1.08 V, -40 C | 0.021% | 0.021% | 9.4 mV | 0.879 mA |
+| fast transistors, slow passives, 1.32 V, -40 C | 0.022% | 0.021% | 15.2 mV | 0.662 mA |
 
 Typical transistors at 1.08 V and -40 C miss the specification's 0.05%. The output rings there as
 at ss_cold (doc/failures.md, the ring that remains at ss_cold), and the case is listed here and
-not kept as a row. With inputs of 0.1 V, 0.25 V and 0.4 V differential the same scratch deck
-ended 0.011%, 0.016% and 0.023% of full scale off at tt and 0.007%, 0.018% and 0.052% at ss_cold,
-the last again from the ring.
+not kept as a row. With inputs of 0.1 V, 0.25 V and 0.4 V differential a scratch copy of the
+settle deck on the extracted core (commit 6cc2601) ended 0.011%, 0.016% and 0.023% of full scale
+off at tt and 0.007%, 0.018% and 0.052% at ss_cold, the last again from the ring.
 
-The block benches ran at the same crossings through a scratch configuration that adds corners to
-signoff/comdaf.toml (schematic), on commit 48da084, before the OTA was redrawn and before the
-push-pull sinks.
+| Crossing | DC gain | phase margin | loop's held point, inputs | TG | start-up | bias at temperature |
+|---|---|---|---|---|---|---|
+| slow, 1.32 V, -40 C | 79.5 dB | 69.5 deg | 1.75 mV | 465 Ohm | 1.08 us | +10.04% (row at 10%) |
+| fast, 1.08 V, 85 C | 74.9 dB | 58.0 deg | 0.65 mV | 471 Ohm | 0.68 us | -6.0% |
+| typical, 1.08 V, -40 C | 80.3 dB | 56.1 deg | 2.26 mV | 725 Ohm | 1.17 us | -5.2% |
+| typical, 1.08 V, 85 C | 75.4 dB | 60.8 deg | 0.98 mV | 636 Ohm | 0.87 us | -4.3% |
+| slow transistors, fast passives, 1.08 V, -40 C | 74.3 dB | 58.0 deg | 0.14 mV | 1319 Ohm | 1.22 us | +30.2% |
+| fast transistors, slow passives, 1.32 V, -40 C | 86.4 dB | 63.6 deg | 3.05 mV | 275 Ohm | 0.97 us | -21.0% |
 
-| Crossing | DC gain | phase margin | TG | start-up | bias at temperature |
-|---|---|---|---|---|---|
-| slow, 1.32 V, -40 C | 79.4 dB | 72.5 deg | 465 Ohm | 1.08 us | +10.04% (row at 10%) |
-| fast, 1.08 V, 85 C | 75.1 dB | 61.7 deg | 471 Ohm | 0.68 us | -6.0% |
-| typical, 1.08 V, -40 C | 80.1 dB | 59.7 deg | 725 Ohm | 1.17 us | -5.2% |
-| typical, 1.08 V, 85 C | 75.6 dB | 63.9 deg | 636 Ohm | 0.87 us | -4.3% |
-| slow transistors, fast passives, 1.08 V, -40 C | 74.2 dB | 62.9 deg | 1319 Ohm | 1.22 us | +30.2% |
-| fast transistors, slow passives, 1.32 V, -40 C | 86.2 dB | | 275 Ohm | 0.97 us | -21.0% |
-
+The DC gain at 0.25 V swing misses 75 dB at two crossings. At fast transistors, 1.08 V and 85 C
+(74.9 dB) the third-stage PMOS of the high output keeps 60 mV above its Vdsat, as at ss_hot
+(65 mV). At slow transistors with fast passives (74.3 dB) it keeps 117 mV, but the bias runs 30%
+high there, since the trim code is the slow process's, and the larger currents are the likelier
+cause; that was not isolated. Both are listed here with the open DC-gain row and not kept as rows
+of their own.
 The trim table is keyed by the transistors' process alone, so where the passives cross the
 transistors the benches run at a code that the trim would not pick, and the bias is off by 21% to
 30%. The trim bench itself refuses every crossing, because its table check compares the code it
@@ -194,6 +198,7 @@ corners, ff runs ff_cold).
 | `make extract` | extracts the core's layout into build/extracted/core.spice |
 | `make coupling` | prints the coupling among the core's inputs, outputs, first-stage outputs and bias lines from build/extracted/core.spice (layout/coupling.py) |
 | `make postsim` | settle and loop benches on the extracted core at the four corners |
+| `make crossings` | block benches and the settle bench once at the six crossings of crossings/crossings.toml (supplies, temperatures and passives outside the four corners), the core extracted; not part of CI |
 | `make datasheet` | runs the settle bench at tt and ss_cold, the loop and noise benches at tt and the trim bench at every corner, draws doc/datasheet_*.png and doc/core_layout.png, and writes doc/datasheet.md from doc/datasheet.in.md (tools/datasheet.py) |
 | `make logic` | the trim register's Icarus bench and reset test (tb/run.sh) |
 | `make flow` | the trim register through the stock OpenROAD flow in build/flow (flow/run.py) |

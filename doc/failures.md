@@ -101,6 +101,13 @@ schematic, in the run named beside them.
   a bench node, held at 0 V by 1 TOhm when the netlist has neither, and a node that stays at 0 V
   through the run has its figures left out with a line that says so. The noise bench already
   read its tail probe under both names.
+- **Holders at a crossing.** At fast transistors, slow passives, 1.32 V and -40 C (`make
+  crossings`) the loop bench's first transient stopped at 1 ps ('timestep too small', node xhfp,
+  the CMFB holder's inner node), and the deck still printed a phase margin of 117.6 deg from the
+  operating point that followed; signoff counted the run as not measured because of the error.
+  The holders' inductors are now 1 nH during the transient instead of 1 H (cut off by 1e15 Ohm
+  either way), which ran there (63.6 deg) and gave the same figures at tt (63.07 deg, 1.15 mV),
+  and the loop deck prints no figure when its transient ends before the last hold does.
 
 ## Bias
 
