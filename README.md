@@ -106,8 +106,9 @@ because `--schematic` simulates the core from its LVS netlist, which has no wire
 
 `make crossings` ran the settle bench and the block benches once outside CI at six crossings of
 the specification's ranges (crossings/crossings.toml), with the core extracted and the trim code
-of the transistors' process as in every corner bench. The figures are from that command on commit
-3b871da, except the loop bench at fast transistors, slow passives, 1.32 V and -40 C, which stopped
+of the transistors' process as in every corner bench. The figures are from the same `signoff sim` command and corners on
+commit 3b871da, run from a scratch copy of the configuration before crossings/crossings.toml was
+committed, except the loop bench at fast transistors, slow passives, 1.32 V and -40 C, which stopped
 at its first time steps there and ran again after the fix that doc/failures.md gives (Benches, holders
 at a crossing), and which gave the same figures at tt after it as before (63.07 deg, 1.15 mV).
 
