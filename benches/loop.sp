@@ -25,15 +25,11 @@ xdut vdd 0 vinp vinn voutp voutn vcm vcm_top phi1 phi1a phi2 trim0 trim1 trim2 t
 
 * Inner probes
 * The drawn core's devices lose their names in extraction, so the first-stage tail is held by its
-* common-source node: with the inputs within 1 mV, 1 mV there keeps the tail within about 4%. The
-* node is xota.vs1 in the core's schematic and xota_vs1 once the core is extracted, so it is tied
-* by a 0 V source from both names to pr_vs1. A name that the netlist lacks is a node of its own,
-* and 1 TOhm holds pr_vs1 at 0 V when the netlist has neither; the deck then prints no tail figure.
-vpr_vs1_s xdut.xcore.xota.vs1 pr_vs1 0
-vpr_vs1_e xdut.xcore.xota_vs1 pr_vs1 0
-rpr_vs1 pr_vs1 0 1e12
+* common-source node: with the inputs within 1 mV, 1 mV there keeps the tail within about 4%. Its
+* probe, under both of the core's names, is the noise bench's; the deck checks it after its transient.
+.include $ROOT/benches/tail_probe.inc
 .control
-set tail = v(pr_vs1)
+set tail = v(tail_probe)
 .endc
 
 * equal charge kick into both outputs, off until the kick test
@@ -42,7 +38,7 @@ ikn 0 voutn pulse(0 0 5n 0.1n 0.1n 1n 1)
 .include $ROOT/benches/hold_sources.inc
 
 .control
-save v(vdd) v(voutp) v(voutn) v(xdut.topp) v(xdut.topn) v(xdut.botp) v(xdut.botn) v(xdut.vcmfb) $tail v(pp_n2a) v(pp_gpa) v(pp_n2b) v(pp_gpb)
+save v(vdd) v(voutp) v(voutn) v(xdut.topp) v(xdut.topn) v(xdut.botp) v(xdut.botn) v(xdut.vcmfb) $tail v(tail_sch) v(pp_n2a) v(pp_gpa) v(pp_n2b) v(pp_gpb)
 tran 0.1n 897.8n
 set tranplot = $curplot
 let tran_end = time[length(time) - 1]
@@ -52,11 +48,12 @@ if tran_end < 897.7e-9
   echo "loop: the transient stopped at $&tran_end s, before the end of the -FS hold, no figures"
 end
 let tail_v = $tail
-let tail_seen = vecmax(abs(tail_v))
+let probe_sch = vecmax(abs(v(tail_sch)))
+let probe_ext = vecmax(abs(v(tail_probe) - v(tail_sch)))
 set tail_found = 1
-if tail_seen < 1e-6
+if min(probe_sch, probe_ext) ge 1e-6 or max(probe_sch, probe_ext) le 0.1
   set tail_found = 0
-  echo "loop: the first-stage tail is under neither of its names, no tail figure"
+  echo "loop: the tail probes read up to $&probe_sch V and $&probe_ext V, not one node of the core, no op_vs1_mv"
 end
 let cs_p = v(xdut.topp) - v(xdut.botp)
 let cs_n = v(xdut.topn) - v(xdut.botn)

@@ -11,11 +11,8 @@ set cap_top = c.xdut.xring.xcaps.xc1.c1
 set cap_bottom = c.xdut.xring.xcaps.xc2.c1
 .endc
 
-* Tail probe, bench-only: the node is xota.vs1 in the core's schematic and xota_vs1 once the core
-* is extracted. The two probes in series add both names, and the name that the netlist lacks is a
-* node of its own that sits at ground, which the deck checks after its operating point.
-etail_sch tail_sch 0 xdut.xcore.xota.vs1 0 1
-etail_ext tail_probe tail_sch xdut.xcore.xota_vs1 0 1
+* tail probe under both of the core's names, checked after the operating point
+.include $ROOT/benches/tail_probe.inc
 
 * beta probe currents into the outputs, zero outside the beta sweep
 ibetap 0 voutp dc 0 ac 0

@@ -119,7 +119,7 @@ def test_tail_under_the_extraction_name(run_deck, tmp_path):
 
 def test_tail_under_neither_name_gives_no_tail_figure(run_deck, tmp_path):
     run = run_deck("loop.sp", header=tail_renamed(tmp_path, "vs1_inner", False), osdi=True)
-    assert "the first-stage tail is under neither of its names" in run.log
+    assert "not one node of the core, no op_vs1_mv" in run.log
     assert "op_vs1_mv" not in run.figures
     assert run.figure("op_in_mv") < 0.2
 

@@ -99,8 +99,8 @@ schematic, in the run named beside them.
   vectors, so no row of either bench was measured there (`signoff sim signoff/comdaf.toml ...
   --schematic` on commit b333be0). Each inner node is now tied by a 0 V source from both names to
   a bench node, held at 0 V by 1 TOhm when the netlist has neither, and a node that stays at 0 V
-  through the run has its figures left out with a line that says so. The noise bench already
-  read its tail probe under both names.
+  through the run has its figures left out with a line that says so. The loop bench reads its
+  tail through the probe that the noise bench already had (benches/tail_probe.inc).
 - **Holders at a crossing.** At fast transistors, slow passives, 1.32 V and -40 C (`make
   crossings`) the loop bench's first transient stopped at 1 ps ('timestep too small', node xhfp,
   the CMFB holder's inner node), and the deck still printed a phase margin of 117.6 deg from the
