@@ -367,7 +367,8 @@ def main():
         if not shutil.which(tool):
             raise model.ModelError(f"{tool} is not installed")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    code = trim.table_code(TRIM_TABLE.read_text(), os.environ["SIGNOFF_PROCESS"], os.environ["SIGNOFF_SKEW"])
+    code = trim.table_code(TRIM_TABLE.read_text(), os.environ["SIGNOFF_PROCESS"], os.environ["SIGNOFF_SKEW"],
+                           os.environ["SIGNOFF_VDD"])
     vcm = corner_names()["vcm"]
     say(f"corner {corner}, trim code {code}: block benches from the schematic, settle sequence as the deck holds it")
 

@@ -112,10 +112,14 @@ def main():
         say(f"code {code} at {temp} C: {drift[temp]:.4f} uA")
 
     # the other benches must use the code picked here
-    committed = trim.table_code(TABLE.read_text(), os.environ["SIGNOFF_PROCESS"], os.environ["SIGNOFF_SKEW"])
+    try:
+        committed = trim.table_code(TABLE.read_text(), os.environ["SIGNOFF_PROCESS"],
+                                    os.environ["SIGNOFF_SKEW"], os.environ["SIGNOFF_VDD"])
+    except trim.TableError as error:
+        raise trim.TrimError(f"{TABLE.name}: {error}: run tools/trimcodes.py") from None
     if committed != code:
-        raise trim.TrimError(f"{TABLE.name} holds code {committed} for this corner, the trim "
-                             f"picks {code}: run tools/trimcodes.py")
+        raise trim.TrimError(f"{TABLE.name} holds code {committed} for this process at "
+                             f"{os.environ['SIGNOFF_VDD']} V, the trim picks {code}: run tools/trimcodes.py")
 
     # print the figures
     print(f"err_pct = {trim.error_pct(table[code]):.4f}")
