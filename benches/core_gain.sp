@@ -9,10 +9,10 @@ xdut vdd 0 inp inn outp outn vcmfb vcmfb_sink vcm ib_ota1 ib_ota2 p1 p1b p2 p2b 
 * supply, and the currents of the bias cell drawn out of the PMOS diodes. The sink-gate
 * reference is fed inside the core by the OTA's replica.
 vdd vdd 0 {vdd}
-* bias currents as the trimmed constant-gm bias gives them at the bench temperature: 10 uA at 27 C,
+* bias currents as the trimmed constant-gm bias gives them at the bench temperature: 11.5 uA at 27 C,
 * with the slopes that the trim bench measures at tt (0.35%/K below 27 C, 0.421%/K above)
-biota1 ib_ota1 0 i = 10u * (1 + (temper < 27 ? 0.00350 : 0.00421) * (temper - 27))
-biota2 ib_ota2 0 i = 10u * (1 + (temper < 27 ? 0.00350 : 0.00421) * (temper - 27))
+biota1 ib_ota1 0 i = 11.5u * (1 + (temper < 27 ? 0.00350 : 0.00421) * (temper - 27))
+biota2 ib_ota2 0 i = 11.5u * (1 + (temper < 27 ? 0.00350 : 0.00421) * (temper - 27))
 
 * reference through 50 Ohm
 vvcm vcms 0 {vcm}

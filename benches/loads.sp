@@ -9,8 +9,8 @@ xdut vdd 0 inp inn outp outn vcmfb rst rst_b ib_ota1 ib_ota2 ib_cmfb ota
 vdd vdd 0 {vdd}
 vrst rst 0 0
 vrstb rst_b 0 {vdd}
-ib1 ib_ota1 0 10u
-ib2 ib_ota2 0 10u
+ib1 ib_ota1 0 11.5u
+ib2 ib_ota2 0 11.5u
 
 * inputs at the top-plate common mode, outputs held at the output common mode
 vinp inp 0 {vcm_top}

@@ -257,7 +257,7 @@ N 2530 0 2530 -100 {}
 N 2520 30 2520 260 {}
 N 2520 260 3150 260 {}
 C {opin.sym} 3150 260 0 0 {name=p7 lab=itest}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 420 0 0 {name=Mk1 model=sg13_lv_nmos spiceprefix=X w=4u l=1u ng=4 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 420 0 0 {name=Mk1 model=sg13_lv_nmos spiceprefix=X w=4.6u l=1u ng=4 m=1}
 T {Cascode, keeps the current
 within 0.6% from 0.5 V to 0.9 V} 2610 395 0 0 0.2 0.2 {}
 N 2480 420 2450 420 {}
@@ -271,14 +271,15 @@ C {lab_pin.sym} 2520 480 0 0 {name=l36 sig_type=std_logic lab=m1}
 N 2520 420 2530 420 {}
 N 2530 420 2530 540 {}
 N 2530 540 2530 600 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 540 0 0 {name=Mo1 model=sg13_lv_nmos spiceprefix=X w=4u l=2u ng=4 m=1}
-T {2:1 copy of M1 for the
-10 uA stage-1 reference} 2610 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 540 0 0 {name=Mo1 model=sg13_lv_nmos spiceprefix=X w=4.6u l=2u ng=4 m=1}
+T {2.3:1 copy of M1 for the 11.5 uA
+stage-1 reference, sized for the
+slew at the cold slow corner} 2610 520 0 0 0.2 0.2 {}
 N 2480 540 2450 540 {}
 C {lab_pin.sym} 2450 540 0 0 {name=l37 sig_type=std_logic lab=vn}
 N 2520 570 2520 600 {}
 N 2520 540 2530 540 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2870 420 0 0 {name=Mk2 model=sg13_lv_nmos spiceprefix=X w=4u l=1u ng=4 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2870 420 0 0 {name=Mk2 model=sg13_lv_nmos spiceprefix=X w=4.6u l=1u ng=4 m=1}
 T {Cascode, keeps the current
 within 0.6% from 0.5 V to 0.9 V} 2980 395 0 0 0.2 0.2 {}
 N 2850 420 2820 420 {}
@@ -292,9 +293,10 @@ C {lab_pin.sym} 2890 480 0 0 {name=l42 sig_type=std_logic lab=m2}
 N 2890 420 2900 420 {}
 N 2900 420 2900 540 {}
 N 2900 540 2900 600 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2870 540 0 0 {name=Mo2 model=sg13_lv_nmos spiceprefix=X w=4u l=2u ng=4 m=1}
-T {2:1 copy of M1 for the
-10 uA stage-2 reference} 2980 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2870 540 0 0 {name=Mo2 model=sg13_lv_nmos spiceprefix=X w=4.6u l=2u ng=4 m=1}
+T {2.3:1 copy of M1 for the 11.5 uA
+stage-2 reference, sized for the
+slew at the cold slow corner} 2980 520 0 0 0.2 0.2 {}
 N 2850 540 2820 540 {}
 C {lab_pin.sym} 2820 540 0 0 {name=l43 sig_type=std_logic lab=vn}
 N 2890 570 2890 600 {}

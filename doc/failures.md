@@ -191,6 +191,38 @@ loop and noise benches at tt. Attempts 1 to 3 were not kept. Attempt 4 is the de
   raised the loop gain at tt by 4 dB in the loop bench but cut the gain margin to 7.7 dB and raised
   the noise to 210 uV (the gain bench was not run on that copy).
 
+- **Slow part trimmed at 1.32 V.** The trim table held one code per process, picked at 1.08 V for
+  the slow one, so no bench ran a slow part at 1.32 V with the code that the trim gives it there
+  (10, two steps below the table's 12). At slow transistors and passives, 1.32 V and -40 C with
+  code 10 the extracted core ended a full-scale hold 0.064% off (`signoff sim signoff/comdaf.toml
+  settle --corner ss_cold --at vdd=1.32` on a scratch copy). The waveforms show the full-scale slew
+  ending about 30 ns into the hold, the DFC outputs pulled to -0.07 V on the way, and the output
+  common mode, vcmfb and the DFC outputs still recovering over the last 15 ns, so the end of the
+  hold depends on the bias current. The OTA's two reference currents from the bias cell (Mo1, Mk1,
+  Mo2 and Mk2, 2:1 copies of the core's 5 uA) were sized for tt, while the constant-gm bias gives
+  the whole OTA about 23% less current at -40 C. The trim table now has a code for each process
+  at each supply, the case is a row of its own, and the reference copies are 2.3:1 (11.5 uA).
+  Scratch copies of the extracted core with the reference copies scaled gave:
+
+  | Reference currents | idd at tt | ss_cold | ss_cold over the last 1 ns | ss_cold, 1.32 V |
+  |---|---|---|---|---|
+  | 10 uA | 1.022 mA | 0.048% | 0.105% | 0.064% |
+  | 11 uA | 1.121 mA | 0.074% | 0.093% | 0.033% |
+  | 11.25 uA | 1.146 mA | 0.048% | 0.073% | 0.035% |
+  | 11.5 uA, kept | 1.170 mA | 0.030% | 0.046% | 0.036% |
+  | 11.75 uA | 1.195 mA | 0.023% | 0.030% | 0.034% |
+  | 12 uA | 1.220 mA | 0.024% | 0.024% | 0.031% |
+
+  At 1.32 V the largest error over the last 5 ns of the hold falls from 0.093% to 0.047% at
+  11.5 uA, so the row no longer rests on where the hold ends. At 1.08 V and -40 C the output still
+  rings after the slew at every level, 0.35% off at most within the last 5 ns at 10 uA and 0.08% to
+  0.11% at the higher levels, and the end of the hold falls where the ring is within the limit. 11.5 uA is the lowest level at which ss_cold improved,
+  and the highest that keeps the supply current at tt within the 1.2 mA stretch row. The DC gain
+  at ss_hot falls from 73.3 dB to 71.2 dB with it, since the third-stage PMOS of the high output
+  keeps 60 mV above Vdsat there and the sink of the low output 29 mV. A 40 um rppd between the DFC
+  outputs with Cm2 three times larger, which limits how far the DFC block integrates the static
+  second-stage difference at full scale, ended 0.12% and 0.14% off at 1.32 V and 1.08 V.
+
 ## Layout
 
 - **Input lines beside the outputs.** The first drawing of the redesigned core passed DRC and LVS,
