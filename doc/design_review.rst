@@ -294,3 +294,9 @@ and the mismatch run were not reviewed. The cases below are the faults found aro
      - Each bench tests all four nodes, leaves its holders open and prints no operating-point
        figure when one is missing, so the rows on those figures fail.
      - ``loop_op_*``, ``noise_op_*`` and ``smallsignal_op_*`` rows.
+   * - P5
+     - A slow part trimmed at 1.32 V gets code 10, and its full-scale hold at -40 C ended
+       0.064% off. The benches used the 1.08 V code.
+     - serious
+     - Codes by process and supply, OTA references at 11.5 uA.
+     - ``settling_slow_high_supply``

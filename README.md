@@ -23,45 +23,45 @@ and a constant-gm bias with a 4-bit rppd trim feeds the OTA. It is meant to sett
 The core (OTA and CMFB) is drawn, passes DRC and LVS, and the sample-and-hold benches simulate
 its extracted netlist (capacitance only) inside the otherwise schematic sample-and-hold. With the
 extracted core the end-of-hold error is within the specification's 0.05% at the four corners,
-0.048% at ss_cold being the worst, but at ss_cold the output still rings at the end of a
-full-scale hold, so that the error over the last 1 ns of the hold reaches 0.105%, and with typical
-transistors at 1.08 V and -40 C the hold ends 0.12% off. Push-pull sinks on the outputs brought
-ss_cold from 0.78% to there, and the ring that remains comes from the DFC block, whose output
-leaves its operating range at full scale (doc/failures.md). What is still open is listed in
-signoff/pending, which CI prints.
+0.037% at ss_hot being the worst, and within 0.046% over the last 1 ns of each full-scale hold.
+A slow part trimmed and run at 1.32 V and -40 C ends its full-scale hold 0.036% off. At slow
+transistors, 1.08 V and -40 C the output still rings after the full-scale slew, up to about 0.1%
+off within the last 5 ns of the hold, and the end of the hold falls where the ring is within the
+limit. The ring comes from the DFC block, whose output leaves its operating range at full scale
+(doc/failures.md). What is still open is listed in signoff/pending, which CI prints.
 
 ## Results
 
-The extracted column comes from the clean-clone run of .ci/run on commit 6cc2601, in which
-signoff/comdaf.toml simulates the core from its extraction, with the push-pull sinks and six flip
-gates, and which ended SIGNOFF OPEN for both configurations. The schematic column comes from
+The extracted column comes from `signoff run signoff/comdaf.toml` on commit 6abe1b5, in which
+signoff/comdaf.toml simulates the core from its extraction, with the push-pull sinks, six flip
+gates and 11.5 uA OTA reference currents. The schematic column comes from
 `signoff run signoff/comdaf.toml -D core_layout= -D core_schematic=build/netlist/core.spice --only spec`
-on commit 3b871da, the same circuit, with the core simulated from its schematic and the estimated
-wire loads of its xschem leaves; that run judges no layout and ended SIGNOFF FAIL on the open rows
-below and on the settling_window row of signoff/pending, which the schematic meets.
-The noise is an estimate from `.noise` in the frozen hold configuration plus the sampled kT/C,
-since ngspice has no periodic noise analysis.
+on the same commit, the same circuit, with the core simulated from its schematic and the estimated
+wire loads of its xschem leaves; that run judges no layout. Both runs failed only on the open rows
+below and on two rows of signoff/pending that both now meet and that the commit after them took
+out of the list. The noise is an estimate from `.noise` in the frozen hold configuration plus the
+sampled kT/C, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt, schematic | tt, extracted | Worst corner, schematic | Worst corner, extracted | Status |
 |---|---|---|---|---|---|---|
-| settling error, full-scale step, end of hold | at most 0.05% | 0.0251% | 0.0328% | 0.0419% at ss_cold | 0.0484% at ss_cold | met |
-| settling error over the last 1 ns of each full-scale hold (own row) | at most 0.05% | 0.0271% | 0.0363% | 0.0419% at ss_hot | 0.105% at ss_cold | met on the schematic, open extracted at ss_cold |
-| settling error, 10 mismatch samples at tt | at most 0.05% | | | 0.0326% | 0.0371% | met |
-| loop phase margin in hold, worst of a zero, +FS and -FS hold | at least 50 deg | 67.8 deg | 63.1 deg | 65.5 deg at ss_cold | 60.5 deg at ss_cold | met |
-| common-mode loop phase margin | at least 45 deg | 103.6 deg | 104.8 deg | 100.1 deg at ss_cold | 100.9 deg at ss_cold | met |
-| OTA DC gain at 0.25 V swing (schematic row) | at least 75 dB | 80.5 dB | 80.4 dB (core bench) | 73.3 dB at ss_hot | 73.7 dB at ss_hot (core bench) | open at ss_hot |
-| input-referred noise | at most 200 uV | 186.8 uV | 195.7 uV | (tt only) | (tt only) | met |
-| supply current | at most 1.6 mA (stretch 1.2 mA) | 1.019 mA | 1.022 mA | (tt only) | (tt only) | met |
-| output common mode error | at most 30 mV | 3.0 mV | 6.9 mV | 9.6 mV at ss_cold | 14.5 mV at ss_cold | met |
-| loop bench's held operating point against the transient's end of hold, inputs (own row) | at most 1 mV | 1.04 mV | 1.15 mV | 2.43 mV at ss_cold | 3.06 mV at ss_cold | open |
-| hold memory, a zero hold after +FS (own row) | at most 0.005% | 0.0000% | 0.0000% | 0.0014% at ss_cold | 0.0011% at ss_cold | met |
+| settling error, full-scale step, end of hold | at most 0.05% | 0.0203% | 0.0246% | 0.0366% at ss_cold | 0.0371% at ss_hot | met |
+| settling error over the last 1 ns of each full-scale hold (own row) | at most 0.05% | 0.0214% | 0.0249% | 0.0397% at ss_cold | 0.0456% at ss_cold | met |
+| settling error, slow transistors and passives at 1.32 V and -40 C, code 10 (own row) | at most 0.05% | | | 0.0288% | 0.0356% | met |
+| settling error, 10 mismatch samples at tt | at most 0.05% | | | 0.0256% | 0.0259% | met |
+| loop phase margin in hold, worst of a zero, +FS and -FS hold | at least 50 deg | 69.9 deg | 64.8 deg | 67.8 deg at ff_cold | 62.4 deg at ff_cold | met |
+| common-mode loop phase margin | at least 45 deg | 104.1 deg | 105.2 deg | 101.0 deg at ss_cold | 101.8 deg at ss_cold | met |
+| OTA DC gain at 0.25 V swing (schematic row) | at least 75 dB | 79.3 dB | 79.2 dB (core bench) | 71.2 dB at ss_hot | 71.7 dB at ss_hot (core bench) | open at ss_hot |
+| input-referred noise | at most 200 uV | 189.2 uV | 198.7 uV | (tt only) | (tt only) | met |
+| supply current | at most 1.6 mA (stretch 1.2 mA) | 1.167 mA | 1.170 mA | (tt only) | (tt only) | met |
+| output common mode error | at most 30 mV | 2.7 mV | 4.4 mV | 11.2 mV at ss_hot | 11.2 mV at ss_cold | met |
+| loop bench's held operating point against the transient's end of hold, inputs (own row) | at most 1 mV | 0.72 mV | 0.77 mV | 1.44 mV at ss_cold | 1.47 mV at ss_cold | open |
+| hold memory, a zero hold after +FS (own row) | at most 0.005% | 0.0000% | 0.0000% | 0.0014% at ss_cold | 0.0012% at ss_cold | met |
 | transmission-gate resistance | at most 5 kOhm | 476 Ohm | | 1319 Ohm at ss_cold | | met |
 | bias start-up time | at most 10 us | 0.97 us | | 1.28 us at ss_cold | | met |
 | bias current after trim | within 5% | -0.02% (code 8) | | +1.71% at ff_cold (code 4) | | met |
-| one stable state of the cross-coupled loads (own rows) | positive resistance, paths within 1 mV | 10.6 kOhm, 0.04 mV | | 1.00 kOhm, 0.07 mV over mismatch | | met |
-| model against transistors, end-of-hold error | within 0.02% | 0.0007% (model bench) | 0.0084% (model bench) | (tt only) | (tt only) | met |
-| SFDR near Nyquist (stretch) | at least 66 dB | 88.4 dB (model) | 88.4 dB (model) | (tt only) | (tt only) | met |
-
+| one stable state of the cross-coupled loads (own rows) | positive resistance, paths within 1 mV | 9.35 kOhm, 0.03 mV | | 1.05 kOhm, 0.05 mV over mismatch | | met |
+| model against transistors, end-of-hold error | within 0.02% | 0.0005% (model bench) | 0.0048% (model bench) | (tt only) | (tt only) | met |
+| SFDR near Nyquist (stretch) | at least 66 dB | 89.4 dB (model) | 89.4 dB (model) | (tt only) | (tt only) | met |
 | trim register bench and reset test, failed checks and unknown outputs | 0 and 0 | | 0 and 0 (with the model) | | | met |
 | trim register through the stock flow, worst setup and hold slack at slow and fast | at least 0 ns | | 78.23 ns and 0.132 ns | | | met |
 | trim register through the stock flow, routing and DRC violations | 0 | | 0 (with the kit's fill) | | | met |
@@ -73,10 +73,11 @@ the logic and flow rows are the extracted column's run.
 
 Before the push-pull sinks, with three flip gates, the noise at tt on the schematic (190.0 uV)
 split into sampled kT/C 105.7 uV, first stage 95 uV, second stage 81 uV, nulling resistors 56 uV,
-third stage and CMFB 51 uV, DFC block 51 uV and switches 28 uV; with them it is 186.8 uV (the
-schematic column's run). With the extracted core, the push-pull sinks and six flip gates the OTA's share is
-165.3 uV, of which the switches give 22.9 uV, and the sampled kT/C 104.8 uV, so the total is
-195.7 uV. Before the push-pull sinks, with three flip gates, the extracted core gave 198.0 uV.
+third stage and CMFB 51 uV, DFC block 51 uV and switches 28 uV. With the push-pull sinks, six
+flip gates and 10 uA OTA references it was 186.8 uV on the schematic and 195.7 uV with the
+extracted core, and with 11.5 uA references it is 189.2 uV and 198.7 uV (the runs above). With
+the extracted core the OTA's share is 168.6 uV, of which the switches give 24 uV, and the sampled
+kT/C 105.0 uV.
 doc/ota.md gives the OTA's large-signal budget, and doc/failures.md the attempts that led to it and
 the layout's own failures.
 
@@ -104,50 +105,52 @@ because `--schematic` simulates the core from its LVS netlist, which has no wire
 
 ### Crossings
 
-`make crossings` ran the settle bench and the block benches once outside CI at six crossings of
-the specification's ranges (crossings/crossings.toml), with the core extracted and the trim code
-of the transistors' process as in every corner bench. The figures are from the same `signoff sim` command and corners on
-commit 3b871da, run from a scratch copy of the configuration before crossings/crossings.toml was
-committed, except the loop bench at fast transistors, slow passives, 1.32 V and -40 C, which stopped
-at its first time steps there and ran again after the fix that doc/failures.md gives (Benches, holders
-at a crossing), and which gave the same figures at tt after it as before (63.07 deg, 1.15 mV).
+`make crossings` runs the settle bench and the block benches once outside CI at six crossings of
+the specification's ranges (crossings/crossings.toml), with the core extracted and, as in every
+corner bench, the trim code of the transistors' process at the crossing's supply. The figures are
+from the `signoff sim` command of `make crossings` on commit 6abe1b5 (with -j 6), and the trim
+bench's from the same command with the trim bench alone.
 
-| Crossing | settling | over the last 1 ns | output CM | supply current |
-|---|---|---|---|---|
-| slow, 1.32 V, -40 C | 0.033% | 0.033% | 7.9 mV | 0.817 mA |
-| fast, 1.08 V, 85 C | 0.025% | 0.028% | 7.4 mV | 1.250 mA |
-| typical, 1.08 V, -40 C | 0.116% | 0.114% | 15.3 mV | 0.680 mA |
-| typical, 1.08 V, 85 C | 0.037% | 0.040% | 4.8 mV | 1.213 mA |
-| slow transistors, fast passives, 1.08 V, -40 C | 0.021% | 0.021% | 9.4 mV | 0.879 mA |
-| fast transistors, slow passives, 1.32 V, -40 C | 0.022% | 0.021% | 15.2 mV | 0.662 mA |
+| Crossing | Code | settling | over the last 1 ns | output CM | supply current |
+|---|---|---|---|---|---|
+| slow, 1.32 V, -40 C | 10 | 0.036% | 0.037% | 7.1 mV | 0.855 mA |
+| fast, 1.08 V, 85 C | 6 | 0.025% | 0.026% | 5.0 mV | 1.533 mA |
+| typical, 1.08 V, -40 C | 9 | 0.029% | 0.028% | 12.8 mV | 0.816 mA |
+| typical, 1.08 V, 85 C | 9 | 0.029% | 0.030% | 7.4 mV | 1.445 mA |
+| slow transistors, fast passives, 1.08 V, -40 C | 12 | 0.028% | 0.028% | 7.6 mV | 1.023 mA |
+| fast transistors, slow passives, 1.32 V, -40 C | 4 | 0.103% | 0.115% | 12.9 mV | 0.749 mA |
 
-Typical transistors at 1.08 V and -40 C miss the specification's 0.05%. The output rings there as
-at ss_cold (doc/failures.md, the ring that remains at ss_cold), and the case is listed here and
-not kept as a row. With inputs of 0.1 V, 0.25 V and 0.4 V differential a scratch copy of the
-settle deck on the extracted core (commit 6cc2601) ended 0.011%, 0.016% and 0.023% of full scale
-off at tt and 0.007%, 0.018% and 0.052% at ss_cold, the last again from the ring.
+Fast transistors with slow passives at 1.32 V and -40 C miss the specification's 0.05%. The bench
+runs there at the fast process's code, at which the bias is 21% below its expected value, while
+the trim bench at that crossing picks code 10. The output is still ringing at the end of the
+hold there, up to 0.115% off within the last 5 ns. With the 10 uA
+references this crossing ended 0.022% off, but the output was still ringing 0.66% off within
+the last 5 ns, so that figure was read where the ring crossed its target (scratch copies of the
+settle deck with inner probes on commit 6abe1b5, one with the 10 uA references). The case is
+listed here and not kept as a row. With inputs of 0.1 V, 0.25 V and 0.4 V differential, a scratch
+copy of the settle deck on the extracted core with the 10 uA references (commit 6cc2601) ended
+0.011%, 0.016% and 0.023% of full scale off at tt and 0.007%, 0.018% and 0.052% at ss_cold, the
+last from the ring. These levels were not run again with the 11.5 uA references.
 
 | Crossing | DC gain | phase margin | loop's held point, inputs | TG | start-up | bias at temperature |
 |---|---|---|---|---|---|---|
-| slow, 1.32 V, -40 C | 79.5 dB | 69.5 deg | 1.75 mV | 465 Ohm | 1.08 us | +10.04% (row at 10%) |
-| fast, 1.08 V, 85 C | 74.9 dB | 58.0 deg | 0.65 mV | 471 Ohm | 0.68 us | -6.0% |
-| typical, 1.08 V, -40 C | 80.3 dB | 56.1 deg | 2.26 mV | 725 Ohm | 1.17 us | -5.2% |
-| typical, 1.08 V, 85 C | 75.4 dB | 60.8 deg | 0.98 mV | 636 Ohm | 0.87 us | -4.3% |
-| slow transistors, fast passives, 1.08 V, -40 C | 74.3 dB | 58.0 deg | 0.14 mV | 1319 Ohm | 1.22 us | +30.2% |
-| fast transistors, slow passives, 1.32 V, -40 C | 86.4 dB | 63.6 deg | 3.05 mV | 275 Ohm | 0.97 us | -21.0% |
+| slow, 1.32 V, -40 C | 79.0 dB | 70.2 deg | 1.56 mV | 465 Ohm | 1.10 us | -0.96% |
+| fast, 1.08 V, 85 C | 72.8 dB | 59.8 deg | 0.34 mV | 471 Ohm | 0.68 us | +1.89% |
+| typical, 1.08 V, -40 C | 78.8 dB | 58.6 deg | 0.92 mV | 725 Ohm | 1.16 us | -1.03% |
+| typical, 1.08 V, 85 C | 73.3 dB | 62.8 deg | 0.57 mV | 636 Ohm | 0.87 us | -0.07% |
+| slow transistors, fast passives, 1.08 V, -40 C | 72.2 dB | 60.2 deg | 0.10 mV | 1319 Ohm | 1.22 us | +30.2% |
+| fast transistors, slow passives, 1.32 V, -40 C | 85.6 dB | 65.7 deg | 2.67 mV | 275 Ohm | 0.97 us | -21.0% |
 
-The DC gain at 0.25 V swing misses 75 dB at two crossings. At fast transistors, 1.08 V and 85 C
-(74.9 dB) the third-stage PMOS of the high output keeps 60 mV above its Vdsat, as at ss_hot
-(65 mV). At slow transistors with fast passives (74.3 dB) it keeps 117 mV, but the bias runs 30%
-high there, since the trim code is the slow process's, and the larger currents are the likelier
-cause; that was not isolated. Both are listed here with the open DC-gain row and not kept as rows
-of their own.
-The trim table is keyed by the transistors' process alone, so where the passives cross the
-transistors the benches run at a code that the trim would not pick, and the bias is off by 21% to
-30%. The trim bench itself refuses every crossing, because its table check compares the code it
-picks at that supply and passive corner with the table's code for the process. At the slow corner
-and 1.32 V the bias is 10.04% above its expected value, just past its own 10% row, since the
-constant-gm bias rises with the supply. These are listed here and not kept as rows.
+The DC gain at 0.25 V swing misses 75 dB at the three crossings at 1.08 V and 85 C or with slow
+transistors and fast passives, as at ss_hot, where the third-stage PMOS of the high output keeps
+60 mV above its Vdsat. With the 10 uA references the typical crossing at 1.08 V and 85 C gave
+75.4 dB, and the other two 74.9 dB and 74.3 dB. These are listed here with the open DC-gain row
+and not kept as rows.
+The trim table is keyed by the transistors' process and the supply, so where the passives cross
+the transistors the benches run at a code that the trim would not pick, and the bias is off by
+21% to 30%. The trim bench agrees with the table at the four crossings whose passives follow the
+transistors, and refuses the other two, where it picks code 7 (slow transistors, fast passives)
+and 10 (fast transistors, slow passives). These are listed here and not kept as rows.
 
 One settle run at tt (fifteen periods) takes about 40 s of CPU time on the schematic and 150 s with
 the extracted core, and one loop run, the longest bench, about 120 s.
@@ -191,7 +194,7 @@ corners, ff runs ff_cold).
 | `make corners` | every transistor bench at the four corners |
 | `make mismatch` | settle bench at tt with the ten mismatch samples |
 | `make trim CORNER=ss` | trim bench at a corner |
-| `make trimcodes` | reruns the trim bench at tt, ss_hot and ff_cold and rewrites spice/trim_codes.spice |
+| `make trimcodes` | reruns the trim bench for each process (tt, ss_hot, ff_cold) at 1.08 V, 1.2 V and 1.32 V and rewrites spice/trim_codes.spice |
 | `make test` | pytest, `make layout`, `make kitrules`, `signoff run signoff/comdaf.toml` and `signoff run signoff/core.toml`, each run even when one before it fails, and fails if any of them failed |
 | `make layout` | draws the core with layout/core.tcl in Magic, writes build/layout/cmfb.gds, ota.gds and core.gds, and adds the rppd layers that Magic leaves out (layout/extblock.py) |
 | `make kitrules` | checks LU.b and the wide-metal spacings on build/layout/core.gds with tools/kitrules.py |
@@ -242,9 +245,12 @@ cross a stage, such as the crossed Cm1 and the cross-coupled gates, are joined b
 doc/ota_schematic.png is rendered from cells/ota.sch by `make schematic-png`, so you run it again
 after every edit of the schematic. Each symbol lists its pins in the order that spice/sh.spice uses,
 because it instantiates the leaves by position. spice/trim_codes.spice holds the trim code that the
-trim bench picks at 27 C for each process, and every corner bench uses the code of its corner's
-process, selected by the corner's skew (-1 slow, 0 typical, 1 fast) whatever the supply.
-tools/trimcodes.py writes the table, and the trim bench fails when the table is stale.
+trim bench picks at 27 C for each process at 1.08 V, 1.2 V and 1.32 V, because the constant-gm
+current rises with the supply by about one trim step over that range and a part is trimmed at the
+supply at which it will run. Every bench takes the code of its corner's process, given by the
+corner's skew (-1 slow, 0 typical, 1 fast), at its own supply, and a supply between two of the
+table's takes the code of the nearer one. tools/trimcodes.py (`make trimcodes`) writes the table,
+and the trim bench fails when the table is stale.
 
 The second stage is source-coupled, so the crossed Cm1, which is positive feedback for common-mode
 signals, has almost no loop gain around stages 2 and 3 with vcmfb held. The first-stage outputs
@@ -416,16 +422,16 @@ can break the common-mode loop between them.
 
 signoff/core.toml holds the drawn core to the specification's core rows. Its gain bench
 (benches/core_gain.sp) feeds ib_ota1 and ib_ota2 from bench sources in place of the bias cell, at
-the current that the trimmed bias gives at the bench temperature (10 uA at 27 C), holds the outputs at 0.85 V and 0.35 V (and the reverse) with DC servos made of 1e12 H
+the current that the trimmed bias gives at the bench temperature (11.5 uA at 27 C), holds the outputs at 0.85 V and 0.35 V (and the reverse) with DC servos made of 1e12 H
 inductors, puts the CMFB in its hold state, and prints gain_db at 100 Hz, the worse of the two
 signs. The servo's largest error is a figure with a row of its own. The figures below are from
-the extracted core, by `signoff sim signoff/core.toml gain --corner CORNER`.
+the extracted core, in the run of `signoff run signoff/core.toml` on commit 6abe1b5.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain_db | at least 75 dB | 80.4 dB | 73.7 dB | 76.9 dB | 84.6 dB |
+| gain_db | at least 75 dB | 79.2 dB | 71.7 dB | 75.6 dB | 83.7 dB |
 
-The gain at ss_hot falls short on the schematic as well (73.4 dB in the sample-and-hold's own gain
+The gain at ss_hot falls short on the schematic as well (71.2 dB in the sample-and-hold's own gain
 bench), so the shortfall is the OTA's own and not the layout's.
 
 LVS compares the layout with the netlists in build/netlist_lvs, which `make netlist` writes
@@ -565,7 +571,8 @@ interface, MSB first, one bit on each rising edge of clk while load is low. A ri
 load high then copies the shifted code to trim. Shifting never changes trim, so the bias does not
 move while a code comes in. The register resets asynchronously to code 8 (4'b1000), the code of
 the typical process, and its shift stage resets to code 8 as well, so a strobe with nothing shifted
-keeps the default. Codes 12 and 4 are those of the slow and fast processes (spice/trim_codes.spice).
+keeps the default. A slow part takes 12 at 1.08 V and a fast one 4 at 1.32 V, and
+spice/trim_codes.spice gives the code of each process at each supply.
 
 | Port | Direction | Function |
 |---|---|---|

@@ -33,10 +33,10 @@ template, not this file.
 | phi2, hold | 50 ns to 98 ns | each bottom plate connects to the output of its own polarity, and the output settles to the sampled input |
 
 The phases need 2 ns of non-overlap on both sides of the hold phase. Read the output at the end
-of hold (97.8 ns of each period in the benches). With slow transistors at -40 C the output still
-rings at the end of a full-scale hold: it is within 0.05% at 97.8 ns but up to 0.105% off within
-the last 1 ns, and with typical transistors at 1.08 V and -40 C a full-scale hold ends 0.12% off.
-Do not shorten the hold phase below 48 ns or read the output early at low temperature.
+of hold (97.8 ns of each period in the benches). With slow transistors at 1.08 V and -40 C the
+output still rings at the end of a full-scale hold: it is within 0.05% at 97.8 ns and over the
+last 1 ns, but up to about 0.1% off within the last 5 ns. Do not shorten the hold phase below
+48 ns or read the output early at low temperature.
 
 ## Operating conditions
 
@@ -48,9 +48,13 @@ Do not shorten the hold phase below 48 ns or read the output early at low temper
 | load | 1 pF on each output |
 | signal and phase sources | 50 Ohm and 100 Ohm series resistance, 200 ps edges |
 
-Set the trim code once at 27 C with the trim procedure (`make trim`), which reads itest at every
-code and picks one. The benches use code 8 at the typical process, 12 at slow and 4 at fast
-(spice/trim_codes.spice).
+Set the trim code once at 27 C, at the supply at which the part will run, with the trim procedure
+(`make trim`), which reads itest at every code and picks one. A code picked at another supply can
+leave the bias more than 5% from nominal: a slow part at 1.08 V with the code picked at 1.2 V (11)
+gives 6.2% less than nominal, and a fast part at 1.32 V with its 1.2 V code (5) 5.7% more (the
+trim bench's sweeps of `make trimcodes`). The benches use code 8 at the typical process (1.2 V),
+12 at slow (1.08 V) and 4 at fast (1.32 V), and spice/trim_codes.spice gives the code of each
+process at 1.08 V, 1.2 V and 1.32 V.
 
 ## Figures
 

@@ -3,8 +3,9 @@
 The OTA is a three-stage DFCFC amplifier: a PMOS pair with NMOS loads, a source-coupled NMOS
 second stage with diode and cross-coupled PMOS loads, a class-A PMOS third stage with NMOS sinks
 on vcmfb, and the DFC block on the second-stage outputs. This page gives its large-signal budget
-at the worst corner, with the bias trimmed at 27 C, for the first cut and for the design as it now
-stands, and the attempts made in between. Every figure is from the schematic. Branch currents are
+at the worst corner, with the bias trimmed at 27 C, for the first cut and for the design with
+10 uA reference currents, and the attempts made in between. The last section gives the change to
+11.5 uA. Every figure is from the schematic. Branch currents are
 read at the end of a zero-input hold from a scratch copy of the settle deck, which runs zero, +FS,
 zero and -FS holds. The settling figures of the kept design come from the settle bench itself
 (`signoff sim signoff/comdaf.toml settle --corner C --samples 0`).
@@ -102,8 +103,9 @@ the sampling and CMFB capacitors, since the push-pull gate floats in hold.
 At ss_cold the first-stage pair keeps only 25 mV between its Vsd and its Vdsat, because the sensor
 diode lifts the first-stage outputs to about 0.65 V there. The same lift turns off the NMOS halves
 of the first- and second-stage resets at ss_cold, so their PMOS halves are wide enough to clear
-those nodes alone. At ss_hot the third-stage PMOS of the high output keeps 65 mV, and the DC gain
-at 0.25 V swing falls to 73.4 dB there, short of the specification's 75 dB.
+those nodes alone. At ss_hot the third-stage PMOS of the high output keeps 60 mV, and the DC gain
+at 0.25 V swing falls to 71.2 dB there, short of the specification's 75 dB (73.4 dB with the 10 uA
+reference currents).
 
 ## Noise at tt
 
@@ -201,3 +203,16 @@ Attempt 1 showed that the slew budget is right: with the sinks at twice their cu
 settles. It lost the noise row, because the second-, third-stage and DFC noise grows with gm3.
 Attempt 4 moves the budget the other way, by keeping the third stage's current at ss_cold and
 lowering the demand, and leaves gm3 and the noise where they were.
+
+## Reference currents
+
+The bias cell feeds the OTA two reference currents, ib_ota1 for the first-stage tail and ib_ota2
+for the first-stage loads, the second-stage tail and, through the mirrors of the second-stage
+loads, the third stage and the DFC block. They are 2.3:1 copies of the bias core's branch, 11.5 uA
+at 27 C after trim, and every OTA current above scales with them. With 10 uA a slow part trimmed at
+27 C and 1.32 V (code 10) ended a full-scale hold at -40 C 0.064% off on the extracted core,
+because the constant-gm bias gives the OTA about 23% less current at -40 C and the slew took about
+30 ns of the hold. With 11.5 uA it ends 0.036% off, and the supply current at tt rises from
+1.022 mA to 1.170 mA. The sweep of the level is in doc/failures.md (Slow part trimmed at 1.32 V).
+The larger currents leave the third-stage PMOS of the high output 60 mV above Vdsat at ss_hot in
+the gain bench (65 mV before), and the sink of the low output 29 mV (47 mV before).
