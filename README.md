@@ -157,7 +157,8 @@ the extracted core, and one loop run, the longest bench, about 120 s.
 The whole of .ci/run on a clean clone with an empty HOME took 285 s on 8 cores in its run on commit
 e16ee45, when the sample-and-hold benches still simulated the core's schematic, and 788 s in its
 run on commit 6cc2601, with the extracted core, the model bench, the logic benches and the flow
-with its fill.
+with its fill. Its run on commit b899fbd, with the settle bench also at 1.32 V and -40 C, took
+1021 s and ended SIGNOFF OPEN for both configurations.
 
 ## Tools
 
