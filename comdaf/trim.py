@@ -1,6 +1,7 @@
 """Bias trim selection."""
-import math
 import re
+
+from comdaf import numbers
 
 NOMINAL_UA = 5.0
 CODES = 16
@@ -31,12 +32,9 @@ def parse_readings(text):
 
 
 def current(value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise TrimError(f"reading {value!r} is not a number") from None
-    if not math.isfinite(number) or number <= 0:
-        raise TrimError(f"reading {value!r} is not a finite positive current")
+    number = numbers.finite("reading", value, TrimError)
+    if number <= 0:
+        raise TrimError(f"reading {value!r} is not a positive current")
     return number
 
 
@@ -127,12 +125,9 @@ def table_text(codes):
 
 def table_supply(vdd):
     """The table supply whose code a bench at vdd gets, as the rule line picks it."""
-    try:
-        number = float(vdd)
-    except (TypeError, ValueError):
-        raise TrimError(f"supply {vdd!r} is not a number") from None
-    if not math.isfinite(number) or number <= 0:
-        raise TrimError(f"supply {vdd!r} is not a finite positive voltage")
+    number = numbers.finite("supply", vdd, TrimError)
+    if number <= 0:
+        raise TrimError(f"supply {vdd!r} is not a positive voltage")
     return SUPPLIES[sum(number >= threshold for threshold in THRESHOLDS)]
 
 
