@@ -31,7 +31,7 @@ N 6740 1200 6750 1200 {}
 N 6750 1200 7150 1200 {}
 N 7150 1200 7160 1200 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 100 0 1 {name=Mbp2 model=sg13_lv_pmos spiceprefix=X w=5u l=0.5u ng=1 m=1}
-T {10 uA in} 100 180 0 0 0.2 0.2 {}
+T {11.5 uA in} 100 180 0 0 0.2 0.2 {}
 N 200 70 200 0 {}
 N 200 100 190 100 {}
 N 190 100 190 0 {}
@@ -42,7 +42,7 @@ N 200 130 200 160 {}
 N 0 160 200 160 {}
 N 200 160 250 160 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=Mbp4 model=sg13_lv_pmos spiceprefix=X w=10u l=0.5u ng=2 m=1}
-T {20 uA into the
+T {23 uA into the
 tail reference} 440 150 0 0 0.2 0.2 {}
 N 420 70 420 0 {}
 N 420 100 430 100 {}
@@ -64,7 +64,7 @@ C {sg13g2_pr/cap_cpara.sym} 260 1030 0 0 {name=Cw9 model=cparasitic spiceprefix=
 T {Estimated wire load} 130 1100 0 0 0.2 0.2 {}
 N 260 1060 260 1200 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 100 0 0 {name=Mbp3 model=sg13_lv_pmos spiceprefix=X w=10u l=0.5u ng=2 m=1}
-T {20 uA into the
+T {23 uA into the
 NMOS reference} 720 150 0 0 0.2 0.2 {}
 N 700 70 700 0 {}
 N 700 100 710 100 {}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 620 100 0 0 {name=l2 sig_type=std_logic lab=ib_ota2}
 N 700 130 700 1000 {}
 N 700 1000 700 1050 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1080 0 1 {name=Mbn1 model=sg13_lv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
-T {20 uA/um at L = 1 um, low
+T {23 uA/um at L = 1 um, low
 gm/Id for quiet first-stage
 loads} 720 900 0 0 0.2 0.2 {}
 N 700 1110 700 1200 {}
@@ -91,7 +91,7 @@ T {Estimated wire load} 865 1145 0 0 0.2 0.2 {}
 N 850 1140 850 1200 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 100 0 1 {name=Mbp1 model=sg13_lv_pmos spiceprefix=X w=5u l=0.5u ng=1 m=1}
 T {One 5 um unit of the
-tail, 10 uA in} 820 150 0 0 0.2 0.2 {}
+tail, 11.5 uA in} 820 150 0 0 0.2 0.2 {}
 N 960 70 960 0 {}
 N 960 100 950 100 {}
 N 950 100 950 0 {}
@@ -107,8 +107,8 @@ T {Estimated wire load} 820 310 0 0 0.2 0.2 {}
 N 960 260 960 290 {}
 C {lab_pin.sym} 960 290 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 100 0 0 {name=Mt1 model=sg13_lv_pmos spiceprefix=X w=90u l=0.5u ng=18 m=1}
-T {18 units, 180 uA, of which the pair
-takes 125 uA and the sensors the
+T {18 units, 200 uA, of which the pair
+takes 142 uA and the sensors the
 surplus that sets the common mode} 1720 60 0 0 0.2 0.2 {}
 N 1600 70 1600 0 {}
 N 1600 100 1610 100 {}
@@ -123,11 +123,11 @@ N 1940 180 1950 180 {}
 C {lab_wire.sym} 1540 180 0 0 {name=l6 sig_type=std_logic lab=vs1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1230 260 0 0 {name=M1a model=sg13_lv_pmos spiceprefix=X w=120u l=0.3u ng=20 m=1}
 T {Near weak inversion, gm/Id
-near 18 at 62 uA, so the slew
+near 19 at 71 uA, so the slew
 asks little of the sinks} 1265 300 0 0 0.2 0.2 {}
 N 1250 230 1250 180 {}
-N 1250 260 1260 260 {}
-N 1260 260 1260 180 {}
+N 1250 260 1340 260 {}
+C {lab_pin.sym} 1340 260 0 1 {name=l84 sig_type=std_logic lab=vdd}
 N 1210 260 1190 260 {}
 N 1190 260 1100 260 {}
 C {lab_pin.sym} 1100 260 0 0 {name=l7 sig_type=std_logic lab=inp}
@@ -141,11 +141,13 @@ N 1250 460 1250 600 {}
 N 1250 600 1250 730 {}
 N 1250 730 1250 1050 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1970 260 0 1 {name=M1b model=sg13_lv_pmos spiceprefix=X w=120u l=0.3u ng=20 m=1}
-T {Matched pair, body on the
-source for tail headroom} 1760 300 0 0 0.2 0.2 {}
+T {Matched pair, body on vdd: the
+body effect lifts vs1 by about
+65 mV, which the pair's Vds keeps
+at full swing and Mt1 can spare} 1760 300 0 0 0.2 0.2 {}
 N 1950 230 1950 180 {}
-N 1950 260 1940 260 {}
-N 1940 260 1940 180 {}
+N 1950 260 1860 260 {}
+C {lab_pin.sym} 1860 260 0 0 {name=l85 sig_type=std_logic lab=vdd}
 N 1990 260 2010 260 {}
 N 2010 260 2100 260 {}
 C {lab_pin.sym} 2100 260 0 1 {name=l9 sig_type=std_logic lab=inn}
@@ -232,7 +234,7 @@ N 1730 800 1740 800 {}
 N 1740 800 1740 850 {}
 C {lab_pin.sym} 1740 850 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1230 1080 0 0 {name=M1la model=sg13_lv_nmos spiceprefix=X w=3u l=1u ng=1 m=1}
-T {60 uA load at low gm/Id,
+T {71 uA load at low gm/Id,
 its noise below the pair's} 1265 995 0 0 0.2 0.2 {}
 N 1250 1110 1250 1200 {}
 N 1250 1080 1260 1080 {}
@@ -351,7 +353,7 @@ N 2350 980 2720 980 {}
 N 2720 980 3090 980 {}
 C {lab_wire.sym} 2600 980 0 0 {name=l38 sig_type=std_logic lab=vs2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1080 0 0 {name=Mt2 model=sg13_lv_nmos spiceprefix=X w=300u l=0.5u ng=60 m=1}
-T {15 times Mbn2, 280 uA tail with
+T {15 times Mbn2, 320 uA tail with
 a 0.12 V Vdsat, saturated at
 ss_cold too} 2745 1000 0 0 0.2 0.2 {}
 N 2720 1050 2720 980 {}
@@ -457,7 +459,7 @@ N 4240 1080 4240 1000 {}
 N 4190 1000 4240 1000 {}
 C {lab_wire.sym} 4100 1000 0 0 {name=l51 sig_type=std_logic lab=ndb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5060 100 0 0 {name=M3a model=sg13_lv_pmos spiceprefix=X w=106u l=0.2u ng=20 m=1}
-T {Twice a load half, 150 uA
+T {Twice a load half, 170 uA
 at gm/Id near 16} 5095 150 0 0 0.2 0.2 {}
 N 5080 70 5080 0 {}
 N 5080 100 5090 100 {}

@@ -362,8 +362,8 @@ set ota_devices {
     Mbp4 {pmos 10 0.5 2 1 vbt ib_ota2 vdd vdd}
     Mbn2 {nmos 20 0.5 4 4 vbt vbt vss vss}
     Mt2  {nmos 300 0.5 60 4 vs2 vbt vss vss}
-    M1a  {pmos 120 0.3 20 2 n1a inp vs1 vs1}
-    M1b  {pmos 120 0.3 20 2 n1b inn vs1 vs1}
+    M1a  {pmos 120 0.3 20 2 n1a inp vs1 vdd}
+    M1b  {pmos 120 0.3 20 2 n1b inn vs1 vdd}
     M1la {nmos 3 1 1 1 n1a vbn vss vss}
     M1lb {nmos 3 1 1 1 n1b vbn vss vss}
     M1sa {nmos 32 0.5 8 4 vs1 n1a vsx vss}
@@ -403,8 +403,8 @@ set ota_devices {
     Mr4p {pmos 8 0.3 2 2 nda rst_b ndb vdd}
 }
 
-# Input pair dummy unit, tied to vs1
-set ota_dummy {pmos 12 0.3 2 2 vs1 vs1 vs1 vs1}
+# Input pair dummy unit, tied to vdd with the pair's well
+set ota_dummy {pmos 12 0.3 2 2 vdd vdd vdd vdd}
 
 # Resistors: w, l, upper and lower terminal
 set ota_resistors {
@@ -436,8 +436,8 @@ set ota_rows {
     {nmos vss {{M1sa M1sb} {M2a M2b M2b M2a M2a M2b M2b M2a M2a M2b M2b M2a} {M1sb M1sa}}}
     {nmos vss {{Mlpa Mrpna} {M4da M4xa} {Mr2n} {Mr1n} {M1la} {Mbn1} {M1lb} {Mr1n} {Mr4n} {M4xb M4db} {Mrpnb Mlpb}}}
     {res vss {{Rza} {Rzb}}}
-    {pmos vs1 {{Mdummy M1a M1b M1b M1a M1a M1b M1b M1a M1a M1b Mdummy}}}
-    {pmos vs1 {{Mdummy M1b M1a M1a M1b M1b M1a M1a M1b M1b M1a Mdummy}}}
+    {pmos vdd {{Mdummy M1a M1b M1b M1a M1a M1b M1b M1a M1a M1b Mdummy}}}
+    {pmos vdd {{Mdummy M1b M1a M1a M1b M1b M1a M1a M1b M1b M1a Mdummy}}}
     {pmos vdd {{Mt1*9 Mbp1 Mt1*9}}}
     {pmos vdd {{Mrppa} {Mr1p*3} {Mbp3 Mbp4 Mbp2 Mbp4 Mbp3} {Mr4p} {Mr1p*3} {Mrppb}}}
     {pmos vdd {{M2da M2xa M2da M2xa M2da M2xa M2da M2xa M2da M2xa} {Mr2p Mr2p}
@@ -832,6 +832,15 @@ foreach pass {stripes gates} {
                     lappend gaps [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}]
                 }
                 if {$unit_x($unit) + $w / 2.0 > 0.001} {set gaps [lreverse $gaps]}
+
+                # A gate on the row's rail (a dummy) is strapped on Metal1 from its lower contact
+                # to the guard ring, whose Metal1 is centred on the unit's lower edge
+                if {$gate eq $rail} {
+                    set xg [lindex $gaps 0]
+                    gate_pad $xg [expr {$y0 + 0.37}]
+                    rect metal1 [expr {$xg - 0.1}] $y0 [expr {$xg + 0.1}] [expr {$y0 + 0.37}]
+                    continue
+                }
                 set chosen ""
                 foreach xg $gaps {
                     if {$chosen ne ""} break
