@@ -300,3 +300,8 @@ and the mismatch run were not reviewed. The cases below are the faults found aro
      - serious
      - Codes by process and supply, OTA references at 11.5 uA.
      - ``settling_slow_high_supply``
+   * - P6
+     - At typical transistors, 1.08 V and 85 C the DC gain fell to 73.3 dB, which no row ran.
+     - serious
+     - The input pair's body on vdd.
+     - ``dc_gain_typical_low_supply_hot``

@@ -23,45 +23,46 @@ and a constant-gm bias with a 4-bit rppd trim feeds the OTA. It is meant to sett
 The core (OTA and CMFB) is drawn, passes DRC and LVS, and the sample-and-hold benches simulate
 its extracted netlist (capacitance only) inside the otherwise schematic sample-and-hold. With the
 extracted core the end-of-hold error is within the specification's 0.05% at the four corners,
-0.037% at ss_hot being the worst, and within 0.046% over the last 1 ns of each full-scale hold.
-A slow part trimmed and run at 1.32 V and -40 C ends its full-scale hold 0.036% off. At slow
-transistors, 1.08 V and -40 C the output still rings after the full-scale slew, up to about 0.1%
+0.032% at ss_hot being the worst, and within 0.039% over the last 1 ns of each full-scale hold.
+A slow part trimmed and run at 1.32 V and -40 C ends its full-scale hold 0.039% off. At slow
+transistors, 1.08 V and -40 C the output still rings after the full-scale slew, up to 0.12%
 off within the last 5 ns of the hold, and the end of the hold falls where the ring is within the
 limit. The ring comes from the DFC block, whose output leaves its operating range at full scale
 (doc/failures.md). What is still open is listed in signoff/pending, which CI prints.
 
 ## Results
 
-The extracted column comes from `signoff run signoff/comdaf.toml` on commit 6abe1b5, in which
+The extracted column comes from `signoff run signoff/comdaf.toml` on commit 4beaab2, in which
 signoff/comdaf.toml simulates the core from its extraction, with the push-pull sinks, six flip
-gates and 11.5 uA OTA reference currents. The schematic column comes from
+gates, 11.5 uA OTA reference currents and the input pair's body on vdd. The schematic column comes from
 `signoff run signoff/comdaf.toml -D core_layout= -D core_schematic=build/netlist/core.spice --only spec`
 on the same commit, the same circuit, with the core simulated from its schematic and the estimated
 wire loads of its xschem leaves; that run judges no layout. Both runs failed only on the open rows
-below and on two rows of signoff/pending that both now meet and that the commit after them took
-out of the list. The noise is an estimate from `.noise` in the frozen hold configuration plus the
+below and on the pending row of the DC gain at typical transistors, 1.08 V and 85 C, which both
+now meet and which the commit after them took out of the list. The noise is an estimate from `.noise` in the frozen hold configuration plus the
 sampled kT/C, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt, schematic | tt, extracted | Worst corner, schematic | Worst corner, extracted | Status |
 |---|---|---|---|---|---|---|
-| settling error, full-scale step, end of hold | at most 0.05% | 0.0203% | 0.0246% | 0.0366% at ss_cold | 0.0371% at ss_hot | met |
-| settling error over the last 1 ns of each full-scale hold (own row) | at most 0.05% | 0.0214% | 0.0249% | 0.0397% at ss_cold | 0.0456% at ss_cold | met |
-| settling error, slow transistors and passives at 1.32 V and -40 C, code 10 (own row) | at most 0.05% | | | 0.0288% | 0.0356% | met |
-| settling error, 10 mismatch samples at tt | at most 0.05% | | | 0.0256% | 0.0259% | met |
-| loop phase margin in hold, worst of a zero, +FS and -FS hold | at least 50 deg | 69.9 deg | 64.8 deg | 67.8 deg at ff_cold | 62.4 deg at ff_cold | met |
-| common-mode loop phase margin | at least 45 deg | 104.1 deg | 105.2 deg | 101.0 deg at ss_cold | 101.8 deg at ss_cold | met |
-| OTA DC gain at 0.25 V swing (schematic row) | at least 75 dB | 79.3 dB | 79.2 dB (core bench) | 71.2 dB at ss_hot | 71.7 dB at ss_hot (core bench) | open at ss_hot |
-| input-referred noise | at most 200 uV | 189.2 uV | 198.7 uV | (tt only) | (tt only) | met |
-| supply current | at most 1.6 mA (stretch 1.2 mA) | 1.167 mA | 1.170 mA | (tt only) | (tt only) | met |
-| output common mode error | at most 30 mV | 2.7 mV | 4.4 mV | 11.2 mV at ss_hot | 11.2 mV at ss_cold | met |
-| loop bench's held operating point against the transient's end of hold, inputs (own row) | at most 1 mV | 0.72 mV | 0.77 mV | 1.44 mV at ss_cold | 1.47 mV at ss_cold | open |
-| hold memory, a zero hold after +FS (own row) | at most 0.005% | 0.0000% | 0.0000% | 0.0014% at ss_cold | 0.0012% at ss_cold | met |
+| settling error, full-scale step, end of hold | at most 0.05% | 0.0186% | 0.0226% | 0.0334% at ss_cold | 0.0322% at ss_hot | met |
+| settling error over the last 1 ns of each full-scale hold (own row) | at most 0.05% | 0.0196% | 0.0227% | 0.0363% at ss_cold | 0.0386% at ss_cold | met |
+| settling error, slow transistors and passives at 1.32 V and -40 C, code 10 (own row) | at most 0.05% | | | 0.0352% | 0.0387% | met |
+| settling error, 10 mismatch samples at tt | at most 0.05% | | | 0.0227% | 0.0257% | met |
+| loop phase margin in hold, worst of a zero, +FS and -FS hold | at least 50 deg | 69.0 deg | 63.5 deg | 66.8 deg at ff_cold | 60.7 deg at ff_cold | met |
+| common-mode loop phase margin | at least 45 deg | 103.5 deg | 104.4 deg | 100.2 deg at ss_cold | 100.9 deg at ss_cold | met |
+| OTA DC gain at 0.25 V swing (schematic row) | at least 75 dB | 81.6 dB | 81.4 dB (core bench) | 74.7 dB at ss_hot | 74.9 dB at ss_hot (core bench) | open at ss_hot |
+| OTA DC gain at 0.25 V swing, typical transistors, 1.08 V and 85 C, code 9 (own row, schematic) | at least 75 dB | 75.4 dB | 75.5 dB (core bench) | | | met |
+| input-referred noise | at most 200 uV | 189.5 uV | 199.4 uV | (tt only) | (tt only) | met |
+| supply current | at most 1.6 mA (stretch 1.2 mA) | 1.160 mA | 1.163 mA | (tt only) | (tt only) | met |
+| output common mode error | at most 30 mV | 2.6 mV | 4.5 mV | 11.0 mV at ss_hot | 11.3 mV at ss_cold | met |
+| loop bench's held operating point against the transient's end of hold, inputs (own row) | at most 1 mV | 0.72 mV | 0.75 mV | 1.46 mV at ss_cold | 1.47 mV at ss_cold | open |
+| hold memory, a zero hold after +FS (own row) | at most 0.005% | 0.0000% | 0.0000% | 0.0016% at ss_cold | 0.0013% at ss_cold | met |
 | transmission-gate resistance | at most 5 kOhm | 476 Ohm | | 1319 Ohm at ss_cold | | met |
 | bias start-up time | at most 10 us | 0.97 us | | 1.28 us at ss_cold | | met |
 | bias current after trim | within 5% | -0.02% (code 8) | | +1.71% at ff_cold (code 4) | | met |
-| one stable state of the cross-coupled loads (own rows) | positive resistance, paths within 1 mV | 9.35 kOhm, 0.03 mV | | 1.05 kOhm, 0.05 mV over mismatch | | met |
-| model against transistors, end-of-hold error | within 0.02% | 0.0005% (model bench) | 0.0048% (model bench) | (tt only) | (tt only) | met |
-| SFDR near Nyquist (stretch) | at least 66 dB | 89.4 dB (model) | 89.4 dB (model) | (tt only) | (tt only) | met |
+| one stable state of the cross-coupled loads (own rows) | positive resistance, paths within 1 mV | 9.44 kOhm, 0.03 mV | | 0.90 kOhm, 0.05 mV over mismatch | | met |
+| model against transistors, end-of-hold error | within 0.02% | 0.0006% (model bench) | 0.0046% (model bench) | (tt only) | (tt only) | met |
+| SFDR near Nyquist (stretch) | at least 66 dB | 88.8 dB (model) | 88.8 dB (model) | (tt only) | (tt only) | met |
 | trim register bench and reset test, failed checks and unknown outputs | 0 and 0 | | 0 and 0 (with the model) | | | met |
 | trim register through the stock flow, worst setup and hold slack at slow and fast | at least 0 ns | | 78.23 ns and 0.132 ns | | | met |
 | trim register through the stock flow, routing and DRC violations | 0 | | 0 (with the kit's fill) | | | met |
@@ -75,9 +76,9 @@ Before the push-pull sinks, with three flip gates, the noise at tt on the schema
 split into sampled kT/C 105.7 uV, first stage 95 uV, second stage 81 uV, nulling resistors 56 uV,
 third stage and CMFB 51 uV, DFC block 51 uV and switches 28 uV. With the push-pull sinks, six
 flip gates and 10 uA OTA references it was 186.8 uV on the schematic and 195.7 uV with the
-extracted core, and with 11.5 uA references it is 189.2 uV and 198.7 uV (the runs above). With
-the extracted core the OTA's share is 168.6 uV, of which the switches give 24 uV, and the sampled
-kT/C 105.0 uV.
+extracted core, with 11.5 uA references 189.2 uV and 198.7 uV (commit 6abe1b5), and with the input
+pair's body on vdd it is 189.5 uV and 199.4 uV (the runs above). With the extracted core the
+OTA's share is 169.6 uV, of which the switches give 24.3 uV, and the sampled kT/C 104.9 uV.
 doc/ota.md gives the OTA's large-signal budget, and doc/failures.md the attempts that led to it and
 the layout's own failures.
 
@@ -225,7 +226,7 @@ and then run `make datasheet`. The plots come from runs that `make datasheet` ma
 
 | Cell | Source | Contents |
 |---|---|---|
-| ota | cells/ota.sch | PMOS pair near weak inversion with common-mode sensors on a diode, source-coupled NMOS second stage with diode and cross-coupled PMOS loads, PMOS third stage with NMOS sinks on vcmfb, push-pull sinks coupled from the second stage and a replica for the CMFB reference, DFC block, crossed 3 pF Cm1 with 470 Ohm nulling resistors, 1 pF Cm2, 3.5 pF output capacitors, sampling-phase reset gates |
+| ota | cells/ota.sch | PMOS pair near weak inversion, its body on vdd, with common-mode sensors on a diode, source-coupled NMOS second stage with diode and cross-coupled PMOS loads, PMOS third stage with NMOS sinks on vcmfb, push-pull sinks coupled from the second stage and a replica for the CMFB reference, DFC block, crossed 3 pF Cm1 with 470 Ohm nulling resistors, 1 pF Cm2, 3.5 pF output capacitors, sampling-phase reset gates |
 | core | cells/core.sch | ota and cmfb, drawn as one cell by layout/core.tcl |
 | cmfb | cells/cmfb.sch | 200 fF sense and 150 fF refresh capacitors, their gates, the sink-gate reference |
 | bias | cells/bias.sch | constant-gm core (K = 4) with start-up, 4-bit rppd trim, test mirror, cascoded current outputs |
@@ -286,13 +287,13 @@ Every OTA transistor is drawn as equal units of its fingers, each unit a generat
 its own guard ring, and units of one size abut. The rows, from the bottom up, hold the sensor
 diode Msx in two rows, the third-stage sinks and the second-stage tail, the second-stage pair
 with the first-stage sensors, the first-stage loads with the DFC loads and the NMOS resets, the
-two nulling rppd, the input pair in two rows, the tail mirror, the bias mirrors with Mr1p, the
+two nulling rppd, the input pair in two rows in a well on vdd, the tail mirror, the bias mirrors with Mr1p, the
 second-stage loads with Mr2p between their halves, and the third stage with the DFC block and the
 CMFB-reference replica. The a half stands west of the centre line and the b half is its mirror image.
 
 | Devices | Arrangement |
 |---|---|
-| M1a, M1b | 2 by 10 units of 2 fingers in two rows, common centroid (D A B B A A B B A A B D over D B A A B B A A B B A D), a dummy unit tied to vs1 at each end |
+| M1a, M1b | 2 by 10 units of 2 fingers in two rows, common centroid (D A B B A A B B A A B D over D B A A B B A A B B A D), a dummy unit at each end with every terminal on vdd, its gate strapped to the guard ring; the rows' well and rings are on vdd, the pair's body |
 | M2a, M2b | 6 units of 4 fingers each, A B B A A B B A A B B A in one row |
 | M1sa, M1sb | 2 units of 4 fingers each, A B at the west end of the M2 row and B A at the east end |
 | Msx | 8 units of 8 fingers, 4 in each of the two bottom rows |
@@ -359,8 +360,9 @@ The table gives the coupling between the halves, and where it lies, from the ext
 Magic and extracting it again with one band erased at a time, a band being a row and the channel
 below it (rows counted from 0 at the bottom), with the twin columns kept whole. Bands that hold
 no coupling are left out, and "before" is the layout that this one replaced. Both are from before
-the push-pull sinks joined the rows. With them the n1a-to-n1b total is 23.7 fF (`make extract`
-and `make coupling` on commit 6010bef), and the split by band was not measured again.
+the push-pull sinks joined the rows. With them the n1a-to-n1b total was 23.7 fF (`make extract`
+and `make coupling` on commit 6010bef), and with the input pair's rows on vdd it is 23.5 fF (the
+same on commit 4beaab2). The split by band was not measured again.
 
 | Band | n1a to n1b, before | n1a to n1b, now | n2a to n2b, before | n2a to n2b, now |
 |---|---|---|---|---|
@@ -426,14 +428,16 @@ signoff/core.toml holds the drawn core to the specification's core rows. Its gai
 the current that the trimmed bias gives at the bench temperature (11.5 uA at 27 C), holds the outputs at 0.85 V and 0.35 V (and the reverse) with DC servos made of 1e12 H
 inductors, puts the CMFB in its hold state, and prints gain_db at 100 Hz, the worse of the two
 signs. The servo's largest error is a figure with a row of its own. The figures below are from
-the extracted core, in the run of `signoff run signoff/core.toml` on commit 6abe1b5.
+the extracted core, in the run of `signoff run signoff/core.toml` on commit 4beaab2.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain_db | at least 75 dB | 79.2 dB | 71.7 dB | 75.6 dB | 83.7 dB |
+| gain_db | at least 75 dB | 81.4 dB | 74.9 dB | 78.4 dB | 85.7 dB |
 
-The gain at ss_hot falls short on the schematic as well (71.2 dB in the sample-and-hold's own gain
-bench), so the shortfall is the OTA's own and not the layout's.
+The gain at ss_hot falls short on the schematic as well (74.7 dB in the sample-and-hold's own gain
+bench), so the shortfall is the OTA's own and not the layout's. With typical transistors at 1.08 V
+and 85 C the core bench gives 75.5 dB (`signoff sim signoff/core.toml gain --corner tt --at
+vdd=1.08 --at temp=85` on the same commit), against 75.4 dB on the schematic.
 
 LVS compares the layout with the netlists in build/netlist_lvs, which `make netlist` writes
 beside build/netlist with xschem's lvs_ignore variable set. xschem then leaves out every
@@ -459,17 +463,17 @@ those of this commit's layout.
 | Coupling | Aim | Extracted |
 |---|---|---|
 | inp or inn to outp or outn | below 0.5 fF each | 0.000 fF |
-| inp to inn | below 5 fF | 0.92 fF |
+| inp to inn | below 5 fF | 0.97 fF |
 | inp or inn to ib_ota1 or ib_ota2 | below 1 fF each | 0.10 fF to 0.18 fF |
-| inp to xota_n1a, inn to xota_n1b | below 3 fF each, within 0.5 fF of each other | 2.96 fF, 2.95 fF |
-| inp to xota_n1b, inn to xota_n1a | | 0.21 fF, 0.22 fF |
-| outp to xota_n1a, outn to xota_n1b | | 0.11 fF, 0.12 fF |
-| outp to xota_n1b, outn to xota_n1a | | 1.10 fF, 1.08 fF |
+| inp to xota_n1a, inn to xota_n1b | below 3 fF each, within 0.5 fF of each other | 2.96 fF, 2.94 fF |
+| inp to xota_n1b, inn to xota_n1a | | 0.21 fF, 0.21 fF |
+| outp to xota_n1a, outn to xota_n1b | | 0.10 fF, 0.08 fF |
+| outp to xota_n1b, outn to xota_n1a | | 0.07 fF, 0.10 fF |
 
 Most of the coupling from an input to its own first-stage output lies in the generator's cells
 of the input pair, between the gate fingers and the drain contacts. One unit of two fingers,
 extracted alone, gives 0.26 fF, so the ten units of each side hold 2.6 fF of it. The largest
-difference that `make coupling` reports is 0.32 fF, outp to ib_ota2 against outn to ib_ota2.
+difference that `make coupling` reports is 0.33 fF, outp to ib_ota2 against outn to ib_ota2.
 
 The sample-and-hold was simulated with the core extracted from the layout of commit 82e7b66, one
 bench at one corner at a time (`signoff sim signoff/comdaf.toml settle --corner tt --samples 0`,

@@ -35,7 +35,7 @@ template, not this file.
 The phases need 2 ns of non-overlap on both sides of the hold phase. Read the output at the end
 of hold (97.8 ns of each period in the benches). With slow transistors at 1.08 V and -40 C the
 output still rings at the end of a full-scale hold: it is within 0.05% at 97.8 ns and over the
-last 1 ns, but up to about 0.1% off within the last 5 ns. Do not shorten the hold phase below
+last 1 ns, but up to about 0.12% off within the last 5 ns. Do not shorten the hold phase below
 48 ns or read the output early at low temperature.
 
 ## Operating conditions

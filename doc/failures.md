@@ -223,6 +223,42 @@ loop and noise benches at tt. Attempts 1 to 3 were not kept. Attempt 4 is the de
   outputs with Cm2 three times larger, which limits how far the DFC block integrates the static
   second-stage difference at full scale, ended 0.12% and 0.14% off at 1.32 V and 1.08 V.
 
+- **DC gain at typical transistors, 1.08 V and 85 C.** With the 11.5 uA references the gain at
+  0.25 V swing fell there from 75.0 dB to 73.3 dB with trim code 9 (gain bench, schematic,
+  `signoff sim signoff/comdaf.toml gain --corner tt`, which runs the row at 1.08 V and 85 C), a
+  case that no row ran. With the outputs at 0.85 V and 0.35 V the first-stage pair, its body on
+  vs1, kept 54 mV of Vds above Vdsat and had 43 uS of output conductance against its load's
+  22.5 uS; the third-stage PMOS of the high output kept 57 mV (148 uS) and the sink of the low
+  output 28 mV (70 uS). The stages gave 25.8, 22.6 and 24.9 dB. From 10 uA to 11.5 uA the first
+  stage lost 0.85 dB, the third 0.6 dB and the second 0.2 dB. The fix puts the pair's body on
+  vdd: the body effect lifts vs1 by about 65 mV, so the pair keeps 119 mV (31.6 uS) and Mt1
+  121 mV, and the gain is 75.4 dB. Scratch copies (gain bench on the leaf netlists; noise on the
+  extracted netlist with the same devices changed) gave:
+
+  | Change | gain, tt 1.08 V 85 C | ss_hot | noise at tt |
+  |---|---|---|---|
+  | none | 73.3 dB | 71.2 dB | 198.7 uV |
+  | sinks and the CMFB reference diode twice as wide (94 mV on the low sink) | 73.3 dB | 71.1 dB | |
+  | first-stage loads 3 um long at the same W/L | 74.8 dB | 73.5 dB | 200.2 uV |
+  | second-stage pair 0.7 um long at the same W/L | 73.9 dB | 71.7 dB | |
+  | third-stage current 13% lower (M3 and its replica narrower) | 73.4 dB | 71.3 dB | |
+  | every PMOS on the second-stage outputs 1.5 times wider | 74.5 dB | 72.4 dB | 204.2 uV |
+  | second-stage cross-coupled loads at 1.02 and 1.05 of their diodes | 74.3 and 76.1 dB | 72.1 and 73.8 dB | 200.2 and 202.9 uV |
+  | first-stage tail 7% to 20% lower (lower first-stage common mode), Mt2 in triode at 20% | 74.2 to 74.6 dB | 73.4 to 76.0 dB | |
+  | pair's body on vdd, kept | 75.4 dB | 74.7 dB | 199.2 uV |
+  | pair's body on vdd and the first-stage tail 7% lower | 75.6 dB | 75.7 dB | 199.2 uV |
+
+  The sinks are not what limits the gain: at twice the width the low sink's conductance falls
+  only from 70 uS to 62 uS, because at 0.35 V it is set by its drain voltage and not by the
+  saturation edge. The first-stage loads at 3 um raised the gain through a 7% higher pair current
+  from the longer mirror, and they stay at the edge of saturation at 85 C. The last row ended
+  ss_cold 0.070% off over the last 1 ns of the hold, from the slower first-stage slew, so the
+  tail was kept. In `signoff run signoff/comdaf.toml` on commit 4beaab2, with the core drawn again
+  and extracted, the row gives 75.4 dB and ss_hot 74.7 dB; against the run on commit 6abe1b5 the
+  noise at tt rose from 198.7 uV to 199.4 uV, the worst phase margin fell from 62.4 to 60.7 deg
+  (ff_cold), the worst end-of-hold error fell from 0.037% to 0.032% and the slow part at 1.32 V
+  and -40 C rose from 0.036% to 0.039%.
+
 ## Layout
 
 - **Input lines beside the outputs.** The first drawing of the redesigned core passed DRC and LVS,

@@ -100,12 +100,18 @@ the sampling and CMFB capacitors, since the push-pull gate floats in hold.
 
 ## Headroom
 
-At ss_cold the first-stage pair keeps only 25 mV between its Vsd and its Vdsat, because the sensor
-diode lifts the first-stage outputs to about 0.65 V there. The same lift turns off the NMOS halves
-of the first- and second-stage resets at ss_cold, so their PMOS halves are wide enough to clear
-those nodes alone. At ss_hot the third-stage PMOS of the high output keeps 60 mV, and the DC gain
-at 0.25 V swing falls to 71.2 dB there, short of the specification's 75 dB (73.4 dB with the 10 uA
-reference currents).
+The input pair's body is on vdd. The body effect raises the pair's Vsg by about 65 mV and lifts
+vs1 with it, so the pair keeps more of its Vsd above Vdsat while the tail Mt1, which sits above
+vs1, has room to spare. In a scratch copy of the gain bench that prints each device's operating point,
+at +FS (0.85 V and 0.35 V outputs), the pair keeps 73 mV
+at ss_cold, 79 mV at ss_hot and 119 mV with typical transistors at 1.08 V and 85 C, against
+27 mV, 21 mV and 54 mV with its body on vs1, and Mt1 keeps at least 77 mV (ss_hot, the bench's
+own headroom figure). The sensor
+diode lifts the first-stage outputs to about 0.65 V at ss_cold, which turns off the NMOS halves of
+the first- and second-stage resets there, so their PMOS halves are wide enough to clear those nodes
+alone. At ss_hot the third-stage PMOS of the high output keeps 61 mV, and the DC gain at 0.25 V
+swing is 74.7 dB there, short of the specification's 75 dB (71.2 dB with the body on vs1). With
+typical transistors at 1.08 V and 85 C it is 75.4 dB, on a row of its own.
 
 ## Noise at tt
 
@@ -212,7 +218,9 @@ loads, the third stage and the DFC block. They are 2.3:1 copies of the bias core
 at 27 C after trim, and every OTA current above scales with them. With 10 uA a slow part trimmed at
 27 C and 1.32 V (code 10) ended a full-scale hold at -40 C 0.064% off on the extracted core,
 because the constant-gm bias gives the OTA about 23% less current at -40 C and the slew took about
-30 ns of the hold. With 11.5 uA it ends 0.036% off, and the supply current at tt rises from
+30 ns of the hold. With 11.5 uA it ended 0.036% off, and the supply current at tt rose from
 1.022 mA to 1.170 mA. The sweep of the level is in doc/failures.md (Slow part trimmed at 1.32 V).
-The larger currents leave the third-stage PMOS of the high output 60 mV above Vdsat at ss_hot in
-the gain bench (65 mV before), and the sink of the low output 29 mV (47 mV before).
+The larger currents leave the third-stage PMOS of the high output 61 mV above Vdsat at ss_hot in
+the gain bench (65 mV with 10 uA), and the sink of the low output 30 mV (47 mV with 10 uA). With
+the input pair's body on vdd (Headroom, above) the same slow part ends its hold 0.039% off and the
+supply current at tt is 1.163 mA (`signoff run signoff/comdaf.toml` on commit 4beaab2).
