@@ -34,13 +34,15 @@ limit. The ring comes from the DFC block, whose output leaves its operating rang
 
 The extracted column comes from `signoff run signoff/comdaf.toml` on commit 4beaab2, in which
 signoff/comdaf.toml simulates the core from its extraction, with the push-pull sinks, six flip
-gates, 11.5 uA OTA reference currents and the input pair's body on vdd. The schematic column comes from
+gates, 11.5 uA OTA reference currents and the input pair's body on vdd. The schematic column
+comes from
 `signoff run signoff/comdaf.toml -D core_layout= -D core_schematic=build/netlist/core.spice --only spec`
 on the same commit, the same circuit, with the core simulated from its schematic and the estimated
 wire loads of its xschem leaves; that run judges no layout. Both runs failed only on the open rows
 below and on the pending row of the DC gain at typical transistors, 1.08 V and 85 C, which both
-now meet and which the commit after them took out of the list. The noise is an estimate from `.noise` in the frozen hold configuration plus the
-sampled kT/C, since ngspice has no periodic noise analysis.
+runs meet and which the commit after them took out of the list. The noise is an estimate from
+`.noise` in the frozen hold configuration plus the sampled kT/C, since ngspice has no periodic
+noise analysis.
 
 | Row | Limit | tt, schematic | tt, extracted | Worst corner, schematic | Worst corner, extracted | Status |
 |---|---|---|---|---|---|---|
@@ -109,22 +111,23 @@ because `--schematic` simulates the core from its LVS netlist, which has no wire
 `make crossings` runs the settle bench and the block benches once outside CI at six crossings of
 the specification's ranges (crossings/crossings.toml), with the core extracted and, as in every
 corner bench, the trim code of the transistors' process at the crossing's supply. The figures are
-from the `signoff sim` command of `make crossings` on commit 6abe1b5 (with -j 6), and the trim
-bench's from the same command with the trim bench alone.
+from the `signoff sim` command of `make crossings` on commit 4beaab2, and the trim bench's from
+the same command with the trim bench alone on commit 6abe1b5 (the bias cell has not changed
+since).
 
 | Crossing | Code | settling | over the last 1 ns | output CM | supply current |
 |---|---|---|---|---|---|
-| slow, 1.32 V, -40 C | 10 | 0.036% | 0.037% | 7.1 mV | 0.855 mA |
-| fast, 1.08 V, 85 C | 6 | 0.025% | 0.026% | 5.0 mV | 1.533 mA |
-| typical, 1.08 V, -40 C | 9 | 0.029% | 0.028% | 12.8 mV | 0.816 mA |
-| typical, 1.08 V, 85 C | 9 | 0.029% | 0.030% | 7.4 mV | 1.445 mA |
-| slow transistors, fast passives, 1.08 V, -40 C | 12 | 0.028% | 0.028% | 7.6 mV | 1.023 mA |
-| fast transistors, slow passives, 1.32 V, -40 C | 4 | 0.103% | 0.115% | 12.9 mV | 0.749 mA |
+| slow, 1.32 V, -40 C | 10 | 0.039% | 0.041% | 7.1 mV | 0.849 mA |
+| fast, 1.08 V, 85 C | 6 | 0.024% | 0.024% | 4.8 mV | 1.523 mA |
+| typical, 1.08 V, -40 C | 9 | 0.027% | 0.026% | 12.8 mV | 0.810 mA |
+| typical, 1.08 V, 85 C | 9 | 0.027% | 0.028% | 7.3 mV | 1.435 mA |
+| slow transistors, fast passives, 1.08 V, -40 C | 12 | 0.019% | 0.020% | 7.5 mV | 1.016 mA |
+| fast transistors, slow passives, 1.32 V, -40 C | 4 | 0.105% | 0.118% | 13.0 mV | 0.744 mA |
 
 Fast transistors with slow passives at 1.32 V and -40 C miss the specification's 0.05%. The bench
 runs there at the fast process's code, at which the bias is 21% below its expected value, while
 the trim bench at that crossing picks code 10. The output is still ringing at the end of the
-hold there, up to 0.115% off within the last 5 ns. With the 10 uA
+hold there, up to 0.119% off within the last 5 ns. With the 10 uA
 references this crossing ended 0.022% off, but the output was still ringing 0.66% off within
 the last 5 ns, so that figure was read where the ring crossed its target (scratch copies of the
 settle deck with inner probes on commit 6abe1b5, one with the 10 uA references). The case is
@@ -135,18 +138,28 @@ last from the ring. These levels were not run again with the 11.5 uA references.
 
 | Crossing | DC gain | phase margin | loop's held point, inputs | TG | start-up | bias at temperature |
 |---|---|---|---|---|---|---|
-| slow, 1.32 V, -40 C | 79.0 dB | 70.2 deg | 1.56 mV | 465 Ohm | 1.10 us | -0.96% |
-| fast, 1.08 V, 85 C | 72.8 dB | 59.8 deg | 0.34 mV | 471 Ohm | 0.68 us | +1.89% |
-| typical, 1.08 V, -40 C | 78.8 dB | 58.6 deg | 0.92 mV | 725 Ohm | 1.16 us | -1.03% |
-| typical, 1.08 V, 85 C | 73.3 dB | 62.8 deg | 0.57 mV | 636 Ohm | 0.87 us | -0.07% |
-| slow transistors, fast passives, 1.08 V, -40 C | 72.2 dB | 60.2 deg | 0.10 mV | 1319 Ohm | 1.22 us | +30.2% |
-| fast transistors, slow passives, 1.32 V, -40 C | 85.6 dB | 65.7 deg | 2.67 mV | 275 Ohm | 0.97 us | -21.0% |
+| slow, 1.32 V, -40 C | 83.3 dB | no figure | no figure | 465 Ohm | 1.10 us | -0.96% |
+| fast, 1.08 V, 85 C | 73.9 dB | 58.6 deg | 0.33 mV | 471 Ohm | 0.68 us | +1.89% |
+| typical, 1.08 V, -40 C | 80.8 dB | 57.0 deg | 0.87 mV | 725 Ohm | 1.16 us | -1.03% |
+| typical, 1.08 V, 85 C | 75.4 dB | 61.5 deg | 0.56 mV | 636 Ohm | 0.87 us | -0.07% |
+| slow transistors, fast passives, 1.08 V, -40 C | 76.4 dB | 57.7 deg | 0.18 mV | 1319 Ohm | 1.22 us | +30.2% |
+| fast transistors, slow passives, 1.32 V, -40 C | 87.3 dB | 64.3 deg | 2.67 mV | 275 Ohm | 0.97 us | -21.0% |
 
-The DC gain at 0.25 V swing misses 75 dB at the three crossings at 1.08 V and 85 C or with slow
-transistors and fast passives, as at ss_hot, where the third-stage PMOS of the high output keeps
-60 mV above its Vdsat. With the 10 uA references the typical crossing at 1.08 V and 85 C gave
-75.4 dB, and the other two 74.9 dB and 74.3 dB. These are listed here with the open DC-gain row
-and not kept as rows.
+At slow transistors, 1.32 V and -40 C the loop bench gives no figure: with the holders closed,
+its DC operating point does not converge after any of the three holds (Newton, gmin and source
+stepping and ngspice's transient operating point all fail), and signoff reports the phase margin
+and the held-point rows there as not measured. With the input pair's body on vs1 the same bench
+converged there and gave 70.2 deg and 1.56 mV (commit 6abe1b5). A scratch copy of the deck with
+a starting guess for the outputs and the tail node converged and gave 68.3 deg and 1.55 mV
+(doc/failures.md, Benches). The settle bench at the same point, which is the
+settling_slow_high_supply row, ends its hold 0.039% off and within 0.041% over the last 1 ns.
+
+The DC gain at 0.25 V swing misses 75 dB at fast transistors, 1.08 V and 85 C (73.9 dB), as at
+ss_hot, where the third-stage PMOS of the high output keeps 61 mV above its Vdsat. The typical
+crossing at 1.08 V and 85 C, a row of its own (dc_gain_typical_low_supply_hot), gives 75.4 dB,
+and slow transistors with fast passives give 76.4 dB, against 73.3 dB and 72.2 dB with the input
+pair's body on vs1. The fast crossing is listed here with the open DC-gain row and not kept as a
+row.
 The trim table is keyed by the transistors' process and the supply, so where the passives cross
 the transistors the benches run at a code that the trim would not pick, and the bias is off by
 21% to 30%. The trim bench agrees with the table at the four crossings whose passives follow the

@@ -108,6 +108,16 @@ schematic, in the run named beside them.
   The holders' inductors are now 1 nH during the transient instead of 1 H (cut off by 1e15 Ohm
   either way), which ran there (63.6 deg) and gave the same figures at tt (63.07 deg, 1.15 mV),
   and the loop deck prints no figure when its transient ends before the last hold does.
+- **Held operating point lost at slow transistors, 1.32 V and -40 C.** With the input pair's body
+  on vdd the loop bench's operating point with the holders closed did not converge after any of
+  the three holds at that crossing (`make crossings` on commit 4beaab2): Newton, gmin and source
+  stepping and ngspice's transient operating point all failed, and signoff reported the loop rows
+  there as not measured. The settle bench at the same point ran. On a scratch copy of that run's
+  deck a starting guess with both outputs at vcm (`.nodeset`) let it converge, and with the tail
+  node at 0.867 V as well it gave 68.3 deg and 1.55 mV. The same `.nodeset` in the loop deck made
+  the transient of the deck's own stand-in test stop at 47 ns (timestep too small), because it
+  also steers the transient's first operating point, so the deck is unchanged and the crossing
+  stays without loop figures.
 
 ## Bias
 
