@@ -172,7 +172,8 @@ The whole of .ci/run on a clean clone with an empty HOME took 285 s on 8 cores i
 e16ee45, when the sample-and-hold benches still simulated the core's schematic, and 788 s in its
 run on commit 6cc2601, with the extracted core, the model bench, the logic benches and the flow
 with its fill. Its run on commit b899fbd, with the settle bench also at 1.32 V and -40 C, took
-1021 s and ended SIGNOFF OPEN for both configurations.
+1021 s, and its run on commit 4d18637, with the gain bench also at 1.08 V and 85 C, took 829 s;
+both ended SIGNOFF OPEN for both configurations.
 
 ## Tools
 
@@ -300,9 +301,9 @@ Every OTA transistor is drawn as equal units of its fingers, each unit a generat
 its own guard ring, and units of one size abut. The rows, from the bottom up, hold the sensor
 diode Msx in two rows, the third-stage sinks and the second-stage tail, the second-stage pair
 with the first-stage sensors, the first-stage loads with the DFC loads and the NMOS resets, the
-two nulling rppd, the input pair in two rows in a well on vdd, the tail mirror, the bias mirrors with Mr1p, the
-second-stage loads with Mr2p between their halves, and the third stage with the DFC block and the
-CMFB-reference replica. The a half stands west of the centre line and the b half is its mirror image.
+two nulling rppd, the input pair in two rows in a well on vdd, the tail mirror, the bias mirrors
+with Mr1p, the second-stage loads with Mr2p between their halves, and the third stage with the
+DFC block and the CMFB-reference replica. The a half stands west of the centre line and the b half is its mirror image.
 
 | Devices | Arrangement |
 |---|---|
@@ -325,9 +326,10 @@ CMFB-reference replica. The a half stands west of the centre line and the b half
 | Cm2a, Cpa and twins | single cap_cmim units in the same column, each raised until it spans two channels for its taps |
 
 Drains and sources leave each unit downwards on Metal2 to a Metal3 track in the channel below
-the row, and gates leave upwards to a track in the channel above. A source on the row's
-supply takes a Via1 where its line crosses the Metal1 rail under the row, which runs 0.22 um
-below the guard rings and is bridged to them at the ends of each group. Every net on tracks in
+the row, and gates leave upwards to a track in the channel above; a gate on the row's supply
+(the input pair's dummies) is strapped on Metal1 from its lower contact to the guard ring. A
+source on the row's supply takes a Via1 where its line crosses the Metal1 rail under the row,
+which runs 0.22 um below the guard rings and is bridged to them at the ends of each group. Every net on tracks in
 more than one channel has one Metal4 column. The capacitor plates reach their columns on
 Metal5, the bottom plate through a tab and the top plate through a TopMetal1 strap and TopVia1.
 The vss rails run to a Metal1 bar on the west side and a strap under the OTA, the vdd rails to a
