@@ -148,17 +148,15 @@ last from the ring. These levels were not run again with the 11.5 uA references.
 At slow transistors, 1.32 V and -40 C the loop bench gives no figure: with the holders closed,
 its DC operating point does not converge after any of the three holds (Newton, gmin and source
 stepping and ngspice's transient operating point all fail), and signoff reports the phase margin
-and the held-point rows there as not measured. With the input pair's body on vs1 the same bench
-converged there and gave 70.2 deg and 1.56 mV (commit 6abe1b5). A scratch copy of the deck with
-a starting guess for the outputs and the tail node converged and gave 68.3 deg and 1.55 mV
-(doc/failures.md, Benches). The settle bench at the same point, which is the
+and the held-point rows there as not measured. A scratch copy of the deck with a starting guess
+for the outputs and the tail node converged and gave 68.3 deg and 1.55 mV (doc/failures.md,
+Benches, says why the deck keeps no such guess). The settle bench at the same point, which is the
 settling_slow_high_supply row, ends its hold 0.039% off and within 0.041% over the last 1 ns.
 
 The DC gain at 0.25 V swing misses 75 dB at fast transistors, 1.08 V and 85 C (73.9 dB), as at
 ss_hot, where the third-stage PMOS of the high output keeps 61 mV above its Vdsat. The typical
 crossing at 1.08 V and 85 C, a row of its own (dc_gain_typical_low_supply_hot), gives 75.4 dB,
-and slow transistors with fast passives give 76.4 dB, against 73.3 dB and 72.2 dB with the input
-pair's body on vs1. The fast crossing is listed here with the open DC-gain row and not kept as a
+and slow transistors with fast passives give 76.4 dB. The fast crossing is listed here with the open DC-gain row and not kept as a
 row.
 The trim table is keyed by the transistors' process and the supply, so where the passives cross
 the transistors the benches run at a code that the trim would not pick, and the bias is off by

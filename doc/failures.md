@@ -112,7 +112,8 @@ schematic, in the run named beside them.
   on vdd the loop bench's operating point with the holders closed did not converge after any of
   the three holds at that crossing (`make crossings` on commit 4beaab2): Newton, gmin and source
   stepping and ngspice's transient operating point all failed, and signoff reported the loop rows
-  there as not measured. The settle bench at the same point ran. On a scratch copy of that run's
+  there as not measured; with the body on vs1 it had converged there (70.2 deg, 1.56 mV on commit
+  6abe1b5). The settle bench at the same point ran. On a scratch copy of that run's
   deck a starting guess with both outputs at vcm (`.nodeset`) let it converge, and with the tail
   node at 0.867 V as well it gave 68.3 deg and 1.55 mV. The same `.nodeset` in the loop deck made
   the transient of the deck's own stand-in test stop at 47 ns (timestep too small), because it
@@ -242,7 +243,9 @@ loop and noise benches at tt. Attempts 1 to 3 were not kept. Attempt 4 is the de
   output 28 mV (70 uS). The stages gave 25.8, 22.6 and 24.9 dB. From 10 uA to 11.5 uA the first
   stage lost 0.85 dB, the third 0.6 dB and the second 0.2 dB. The fix puts the pair's body on
   vdd: the body effect lifts vs1 by about 65 mV, so the pair keeps 119 mV (31.6 uS) and Mt1
-  121 mV, and the gain is 75.4 dB. Scratch copies (gain bench on the leaf netlists; noise on the
+  121 mV, and the gain is 75.4 dB. At ss_cold and ss_hot the pair kept 27 mV and 21 mV with its
+  body on vs1 and keeps 73 mV and 79 mV now (scratch copy of the gain bench printing each device's
+  operating point, at +FS). Scratch copies (gain bench on the leaf netlists; noise on the
   extracted netlist with the same devices changed) gave:
 
   | Change | gain, tt 1.08 V 85 C | ss_hot | noise at tt |

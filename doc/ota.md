@@ -104,14 +104,14 @@ The input pair's body is on vdd. The body effect raises the pair's Vsg by about 
 vs1 with it, so the pair keeps more of its Vsd above Vdsat while the tail Mt1, which sits above
 vs1, has room to spare. In a scratch copy of the gain bench that prints each device's operating point,
 at +FS (0.85 V and 0.35 V outputs), the pair keeps 73 mV
-at ss_cold, 79 mV at ss_hot and 119 mV with typical transistors at 1.08 V and 85 C, against
-27 mV, 21 mV and 54 mV with its body on vs1, and Mt1 keeps at least 77 mV (ss_hot, the bench's
-own headroom figure). The sensor
+at ss_cold, 79 mV at ss_hot and 119 mV with typical transistors at 1.08 V and 85 C, and Mt1 keeps
+at least 77 mV (ss_hot, the bench's own headroom figure); doc/failures.md gives the figures with
+the body on vs1. The sensor
 diode lifts the first-stage outputs to about 0.65 V at ss_cold, which turns off the NMOS halves of
 the first- and second-stage resets there, so their PMOS halves are wide enough to clear those nodes
 alone. At ss_hot the third-stage PMOS of the high output keeps 61 mV, and the DC gain at 0.25 V
-swing is 74.7 dB there, short of the specification's 75 dB (71.2 dB with the body on vs1). With
-typical transistors at 1.08 V and 85 C it is 75.4 dB, on a row of its own.
+swing is 74.7 dB there, short of the specification's 75 dB. With typical transistors at 1.08 V
+and 85 C it is 75.4 dB, on a row of its own.
 
 ## Noise at tt
 
@@ -223,4 +223,5 @@ because the constant-gm bias gives the OTA about 23% less current at -40 C and t
 The larger currents leave the third-stage PMOS of the high output 61 mV above Vdsat at ss_hot in
 the gain bench (65 mV with 10 uA), and the sink of the low output 30 mV (47 mV with 10 uA). With
 the input pair's body on vdd (Headroom, above) the same slow part ends its hold 0.039% off and the
-supply current at tt is 1.163 mA (`signoff run signoff/comdaf.toml` on commit 4beaab2).
+supply current at tt is 1.163 mA (`signoff run signoff/comdaf.toml` on commit 4beaab2, extracted
+core).
